@@ -1,0 +1,206 @@
+.subckt juris_comparator INP INN CLKC TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 OUTP OUTN RDY VDD VSS
+
+* CLOCK
+xclk1n clkb CLKC VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xclk1p clkb CLKC VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xclk2n clkd clkb VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; latch tail and precharge
+xclk2p clkd clkb VDD VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* The integrator reset is released two gates after the tail switches close, so the charge
+* that the tail drains dump into the sources is sunk before the integration starts.
+xclk3n reset clkd VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xclk3p reset clkd VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* BIAS
+* I = Vgs(xb1)/R falls with temperature, which keeps I*Rdeg + I/gm of the pair nearly flat.
+xb1 loop vref VSS VSS sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; Vgs reference
+xb2 pbias loop vref VSS sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xrb vref VSS VSS rppd w=0.5u l=120u ; 6 uA at tt
+xb3 pbias pbias VDD VDD sg13_lv_pmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.68u pd=20.68u ; one tail finger
+xb4 loop pbias VDD VDD sg13_lv_pmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+* Two long always-on devices: the first lifts the loop out of its zero-current state, the
+* second takes a supply-dependent share of the reference current to offset the tails' gain
+* in current with VDD.
+xstart loop VSS VDD VDD sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; start-up trickle
+xsupply vref VSS VDD VDD sg13_lv_pmos w=0.15u l=6u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; supply compensation
+xcbias pbias VDD cap_cmim w=16u l=16u ; tail gate decoupling
+cw_pbias pbias VDD 5f ; wire
+
+* PREAMPLIFIER TAILS
+* Split tails with Rdeg between the sources: no DC drop at balance, so no headroom is lost.
+xtailp tailp pbias VDD VDD sg13_lv_pmos w=120u l=0.5u ng=12 as=25.8p ad=22.8p ps=145.2u pd=124.6u ; low Vdsat at 1.08 V
+xtailn tailn pbias VDD VDD sg13_lv_pmos w=120u l=0.5u ng=12 as=25.8p ad=22.8p ps=145.2u pd=124.6u
+xswp srcp tailon tailp VDD sg13_lv_pmos w=30u l=0.13u ng=6 as=7.2p ad=5.7p ps=42.88u pd=32.28u ; small drop
+xswn srcn tailon tailn VDD sg13_lv_pmos w=30u l=0.13u ng=6 as=7.2p ad=5.7p ps=42.88u pd=32.28u
+xrdeg srcp srcn VSS rppd w=1u l=4.6u ; Rdeg, evens the steps
+cw_tailp tailp VSS 3f ; wire
+cw_tailn tailn VSS 3f ; wire
+cw_srcp srcp VSS 3f ; wire
+cw_srcn srcn VSS 3f ; wire
+
+* TAIL ENABLE
+* The tails run while CLKC is high and no decision is made, which stops the integrators as
+* soon as the latch has fallen.
+xtonp1 tailon CLKC VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xtonp2 tailon setp VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xtonp3 tailon setn VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xtonn1 tailon CLKC tailon1 VSS sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u ; drives both switches
+xtonn2 tailon1 setp tailon2 VSS sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xtonn3 tailon2 setn VSS VSS sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+cw_tailon tailon VSS 5f ; wire
+
+* INPUT PAIR AND INTEGRATORS
+xinp intn INP srcp srcp sg13_lv_pmos w=128u l=0.15u ng=16 as=26.72p ad=24.32p ps=150.7u pd=134.1u ; headroom at 1.08 V
+xinn intp INN srcn srcn sg13_lv_pmos w=128u l=0.15u ng=16 as=26.72p ad=24.32p ps=150.7u pd=134.1u
+xresetp intp reset VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xresetn intn reset VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xfixp intp VSS cap_cmim w=5.75u l=5.75u ; sets the step
+xfixn intn VSS cap_cmim w=5.75u l=5.75u
+cw_intp intp VSS 4f ; wire
+cw_intn intn VSS 4f ; wire
+cw_reset reset VSS 3f ; wire
+
+* TRIM
+* Offset binary: bit i puts 2^i units on intp when set and on intn when clear. Each unit
+* is a separate minimum cap_cmim with two switch fingers of its own, so every bit scales exactly.
+* BIT 0
+xtrimi0n trimb0 TRIM0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; code inverter
+xtrimi0p trimb0 TRIM0 VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xtrimsp0 platep0 TRIM0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=2 as=0.102p ad=0.057p ps=1.96u pd=1.06u ; two 0.15u fingers per unit
+xtrimsn0 platen0 trimb0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=2 as=0.102p ad=0.057p ps=1.96u pd=1.06u
+xtrimp0_0 intp platep0 cap_cmim w=1.14u l=1.14u
+xtrimn0_0 intn platen0 cap_cmim w=1.14u l=1.14u
+* BIT 1
+xtrimi1n trimb1 TRIM1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xtrimi1p trimb1 TRIM1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xtrimsp1 platep1 TRIM1 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=4 as=0.159p ad=0.114p ps=3.02u pd=2.12u
+xtrimsn1 platen1 trimb1 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=4 as=0.159p ad=0.114p ps=3.02u pd=2.12u
+xtrimp1_0 intp platep1 cap_cmim w=1.14u l=1.14u
+xtrimp1_1 intp platep1 cap_cmim w=1.14u l=1.14u
+xtrimn1_0 intn platen1 cap_cmim w=1.14u l=1.14u
+xtrimn1_1 intn platen1 cap_cmim w=1.14u l=1.14u
+* BIT 2
+xtrimi2n trimb2 TRIM2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xtrimi2p trimb2 TRIM2 VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xtrimsp2 platep2 TRIM2 VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=8 as=0.273p ad=0.228p ps=5.14u pd=4.24u
+xtrimsn2 platen2 trimb2 VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=8 as=0.273p ad=0.228p ps=5.14u pd=4.24u
+xtrimp2_0 intp platep2 cap_cmim w=1.14u l=1.14u
+xtrimp2_1 intp platep2 cap_cmim w=1.14u l=1.14u
+xtrimp2_2 intp platep2 cap_cmim w=1.14u l=1.14u
+xtrimp2_3 intp platep2 cap_cmim w=1.14u l=1.14u
+xtrimn2_0 intn platen2 cap_cmim w=1.14u l=1.14u
+xtrimn2_1 intn platen2 cap_cmim w=1.14u l=1.14u
+xtrimn2_2 intn platen2 cap_cmim w=1.14u l=1.14u
+xtrimn2_3 intn platen2 cap_cmim w=1.14u l=1.14u
+* BIT 3
+xtrimi3n trimb3 TRIM3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xtrimi3p trimb3 TRIM3 VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xtrimsp3 platep3 TRIM3 VSS VSS sg13_lv_nmos w=2.4u l=0.13u ng=16 as=0.501p ad=0.456p ps=9.38u pd=8.48u
+xtrimsn3 platen3 trimb3 VSS VSS sg13_lv_nmos w=2.4u l=0.13u ng=16 as=0.501p ad=0.456p ps=9.38u pd=8.48u
+xtrimp3_0 intp platep3 cap_cmim w=1.14u l=1.14u
+xtrimp3_1 intp platep3 cap_cmim w=1.14u l=1.14u
+xtrimp3_2 intp platep3 cap_cmim w=1.14u l=1.14u
+xtrimp3_3 intp platep3 cap_cmim w=1.14u l=1.14u
+xtrimp3_4 intp platep3 cap_cmim w=1.14u l=1.14u
+xtrimp3_5 intp platep3 cap_cmim w=1.14u l=1.14u
+xtrimp3_6 intp platep3 cap_cmim w=1.14u l=1.14u
+xtrimp3_7 intp platep3 cap_cmim w=1.14u l=1.14u
+xtrimn3_0 intn platen3 cap_cmim w=1.14u l=1.14u
+xtrimn3_1 intn platen3 cap_cmim w=1.14u l=1.14u
+xtrimn3_2 intn platen3 cap_cmim w=1.14u l=1.14u
+xtrimn3_3 intn platen3 cap_cmim w=1.14u l=1.14u
+xtrimn3_4 intn platen3 cap_cmim w=1.14u l=1.14u
+xtrimn3_5 intn platen3 cap_cmim w=1.14u l=1.14u
+xtrimn3_6 intn platen3 cap_cmim w=1.14u l=1.14u
+xtrimn3_7 intn platen3 cap_cmim w=1.14u l=1.14u
+* BIT 4
+xtrimi4n trimb4 TRIM4 VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xtrimi4p trimb4 TRIM4 VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xtrimsp4 platep4 TRIM4 VSS VSS sg13_lv_nmos w=4.8u l=0.13u ng=32 as=0.957p ad=0.912p ps=17.86u pd=16.96u
+xtrimsn4 platen4 trimb4 VSS VSS sg13_lv_nmos w=4.8u l=0.13u ng=32 as=0.957p ad=0.912p ps=17.86u pd=16.96u
+xtrimp4_0 intp platep4 cap_cmim w=1.14u l=1.14u
+xtrimp4_1 intp platep4 cap_cmim w=1.14u l=1.14u
+xtrimp4_2 intp platep4 cap_cmim w=1.14u l=1.14u
+xtrimp4_3 intp platep4 cap_cmim w=1.14u l=1.14u
+xtrimp4_4 intp platep4 cap_cmim w=1.14u l=1.14u
+xtrimp4_5 intp platep4 cap_cmim w=1.14u l=1.14u
+xtrimp4_6 intp platep4 cap_cmim w=1.14u l=1.14u
+xtrimp4_7 intp platep4 cap_cmim w=1.14u l=1.14u
+xtrimp4_8 intp platep4 cap_cmim w=1.14u l=1.14u
+xtrimp4_9 intp platep4 cap_cmim w=1.14u l=1.14u
+xtrimp4_10 intp platep4 cap_cmim w=1.14u l=1.14u
+xtrimp4_11 intp platep4 cap_cmim w=1.14u l=1.14u
+xtrimp4_12 intp platep4 cap_cmim w=1.14u l=1.14u
+xtrimp4_13 intp platep4 cap_cmim w=1.14u l=1.14u
+xtrimp4_14 intp platep4 cap_cmim w=1.14u l=1.14u
+xtrimp4_15 intp platep4 cap_cmim w=1.14u l=1.14u
+xtrimn4_0 intn platen4 cap_cmim w=1.14u l=1.14u
+xtrimn4_1 intn platen4 cap_cmim w=1.14u l=1.14u
+xtrimn4_2 intn platen4 cap_cmim w=1.14u l=1.14u
+xtrimn4_3 intn platen4 cap_cmim w=1.14u l=1.14u
+xtrimn4_4 intn platen4 cap_cmim w=1.14u l=1.14u
+xtrimn4_5 intn platen4 cap_cmim w=1.14u l=1.14u
+xtrimn4_6 intn platen4 cap_cmim w=1.14u l=1.14u
+xtrimn4_7 intn platen4 cap_cmim w=1.14u l=1.14u
+xtrimn4_8 intn platen4 cap_cmim w=1.14u l=1.14u
+xtrimn4_9 intn platen4 cap_cmim w=1.14u l=1.14u
+xtrimn4_10 intn platen4 cap_cmim w=1.14u l=1.14u
+xtrimn4_11 intn platen4 cap_cmim w=1.14u l=1.14u
+xtrimn4_12 intn platen4 cap_cmim w=1.14u l=1.14u
+xtrimn4_13 intn platen4 cap_cmim w=1.14u l=1.14u
+xtrimn4_14 intn platen4 cap_cmim w=1.14u l=1.14u
+xtrimn4_15 intn platen4 cap_cmim w=1.14u l=1.14u
+
+* DUMMY UNIT
+* One unit held on at intn and one held off at intp cancel the half step of code 16.
+xdummysp dummyp VSS VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=2 as=0.102p ad=0.057p ps=1.96u pd=1.06u
+xdummysn dummyn VDD VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=2 as=0.102p ad=0.057p ps=1.96u pd=1.06u
+xdummyp intp dummyp cap_cmim w=1.14u l=1.14u
+xdummyn intn dummyn cap_cmim w=1.14u l=1.14u
+
+* STRONGARM LATCH
+xltail latchs clkd VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+xlinp midp intp latchs VSS sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; small to limit kickback
+xlinn midn intn latchs VSS sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xlnp latp latn midp VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xlnn latn latp midn VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xlpp latp latn VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xlpn latn latp VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xprep latp clkd VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; small injection
+xpren latn clkd VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+cw_latp latp VSS 1f ; wire
+cw_latn latn VSS 1f ; wire
+cw_clkb clkb VSS 5f ; wire
+cw_clkd clkd VSS 5f ; wire
+
+* LATCH BUFFERS
+* The SR latch loads its inputs differently in each state, so two inverters keep that
+* state-dependent load off the StrongARM outputs.
+xbuf1pn decp latp VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xbuf1pp decp latp VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xbuf2pn setp decp VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xbuf2pp setp decp VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xbuf1nn decn latn VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xbuf1np decn latn VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xbuf2nn setn decn VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xbuf2np setn decn VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* SR LATCH
+xsrpp1 OUTP setp VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xsrpp2 OUTP OUTN VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xsrpn1 OUTP setp stackp VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsrpn2 stackp OUTN VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsrnp1 OUTN setn VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xsrnp2 OUTN OUTP VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xsrnn1 OUTN setn stackn VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsrnn2 stackn OUTP VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* READY
+* Both orders of the series pair, so setp and setn see the same load.
+xrdyp1 RDY setp VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xrdyp2 RDY setn VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xrdyn1 RDY setp readya VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xrdyn2 readya setn VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xrdyn3 RDY setn readyb VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xrdyn4 readyb setp VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+.ends juris_comparator
