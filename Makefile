@@ -28,6 +28,7 @@ test: $(PYTHON) logic
 
 convert: $(PYTHON) logic
 	signoff sim $(CONFIG) convert --corner tt
+	@cat build/signoff/juris.sim.convert/spec/convert/tt/command.log
 
 signoff: $(PYTHON) logic
 	signoff run $(CONFIG)

@@ -18,7 +18,34 @@ Every switch pair is driven by one phase and its complement from plain inverters
 
 ## Results
 
-RESULTS_TABLE
+The first cut works on transistors at every corner. The figures below come from `signoff run signoff/juris.toml` on 2026-12-20 at commit b649501, and the two array rows from `signoff sim signoff/juris.toml dac_settle` at each corner on the same commit. Every figure is from the schematic netlists with estimated wire loads, since no cell is drawn yet. The verdict of that run was SIGNOFF OPEN, with every unmet or unbuilt row listed in `signoff/pending`.
+
+| Row | Limit | Worst | Where | Bench, CPU a run |
+|---|---|---|---|---|
+| convert_typical, code error of eight DC inputs | at most 2 LSB | 0 LSB | tt | convert, 11 to 14 min |
+| dc_codes, the same at every corner | at most 2 LSB | 0 LSB | tt, slow, fast | convert |
+| supply_current | at most 300 uA | 36.2 uA | tt | convert |
+| reference_current, reported | none | 18.6 uA | tt | convert |
+| offset_untrimmed, 5 samples a corner | within ±30 mV | -8.44 mV | fast, sample 1 | trim, 7 to 8 min |
+| trim_step, mean and carry step, 5 samples a corner | 2.0 to 3.0 mV | 2.31 to 2.94 mV | tt, sample 3 | trim |
+| offset_trimmed, 5 samples a corner | within ±2.0 mV | -1.56 mV | slow, sample 1 | trim |
+| offset_trimmed_typical (stretch) | within ±1.0 mV | -1.44 mV, missed | tt, sample 4 | trim |
+| sampled_error | at most 0.88 mV | 0.47 mV | fast | sample, 1.1 min |
+| comparator_noise, an estimate from .noise | none | 220 uV | fast | noise, 4 s |
+| overlap_qv at the driver's edge, one side | none | 43.5 fF | fast | overlap, 2.2 min |
+| overlap_input_charge, one side | none | -19.6 fC | fast | overlap |
+| overlap_reference_charge, one side | none | 19.6 fC | fast | overlap |
+| float_margin (project row) | at least 30 ps | 77 ps | slow | sample |
+| trim_step_each_code, smallest of 31 steps at -40, 27 and 85 C (project row) | at least 2.0 mV | 2.18 mV | slow, -40 C | comparator_trim, 3.3 min |
+| trim_step_each_code_max, largest of 31 steps (project row) | at most 3.0 mV | 2.85 mV | slow, 85 C | comparator_trim |
+| trim_monotonic (project row) | 1 | 1 | every corner and temperature | comparator_trim |
+| array_settling, N array 7.8 ns after an MSB or carry edge (project row) | at most 0.25 LSB | 0.0052 LSB | fast | dac_settle, 0.5 min |
+| array_settling_p, P array (project row) | at most 0.25 LSB | 0.0052 LSB | fast | dac_settle |
+| sndr, sfdr, dnl, model_agreement | | not built | | the model is not built yet |
+| logic_bench, logic_reset, flow rows | | not built | | not built yet |
+| area | | not built | | no cell is drawn yet |
+
+The trim steps of comparator_trim are referred to the comparator input; the array attenuates the input by about 4%, which the trim bench includes. The whole run took 194 CPU minutes, 25.5 minutes on 8 cores. The convert bench converts, in this order, positions 1020.5, 3.5, 880.5, 150.5, 700.5, 320.5, 512.5 and 511.5 LSB of full scale, the first right after reset, and its trim stays at code 16. The trim bench runs on a reduced array (the MSB, the middle bits, the LSB and the dummy, each as one kit cap_cmim with one bit cell of juris_dac) and includes the front end and the phase drivers.
 
 ## Set-up and use
 
