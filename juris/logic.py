@@ -19,6 +19,11 @@ def compile_logic(folder):
     return target.name
 
 
+def bus(name, width):
+    """Node names of a bus, most significant first."""
+    return " ".join(f"{name}{bit}" for bit in reversed(range(width)))
+
+
 def digital(names):
     return " ".join(f"d_{name}" for name in names.split())
 
@@ -31,11 +36,9 @@ def ramp(level):
 def logic_lines(vdd, reset_release_ns=RESET_RELEASE_NS):
     """Clock, reset, logic and bridges around juris_adc; the logic drives through 300 ohm."""
     half = vdd / 2
-    dp = " ".join(f"dp{bit}" for bit in reversed(range(10)))
-    dn = " ".join(f"dn{bit}" for bit in reversed(range(10)))
-    code = " ".join(f"code{bit}" for bit in reversed(range(10)))
-    driven = f"sample cmpclk {dp} {dn}"
-    lines = [
+    code = bus("code", 10)
+    driven = f"sample cmpclk {bus('dp', 10)} {bus('dn', 10)}"
+    return [
         "* CLOCK AND RESET",
         f"vclk clk_source 0 pulse(0 {vdd} 0 100p 100p {PERIOD_NS / 2 - 0.1:g}n {PERIOD_NS:g}n)",
         "rclk clk_source clk 50",
@@ -56,14 +59,11 @@ def logic_lines(vdd, reset_release_ns=RESET_RELEASE_NS):
         f"acode [{digital(code)}] [{code}] code_bridge",
         ".model code_bridge dac_bridge out_low=0 out_high=1 out_undef=0.5 t_rise=10p t_fall=10p",
     ]
-    return lines
 
 
 def adc_instance():
-    dp = " ".join(f"dp{bit}" for bit in reversed(range(10)))
-    dn = " ".join(f"dn{bit}" for bit in reversed(range(10)))
-    trim = " ".join(f"trim{bit}" for bit in reversed(range(5)))
-    return f"xadc vinp vinn vrefp vrefn vcm sample cmpclk {dp} {dn} {trim} outp outn rdy vdd 0 juris_adc"
+    return (f"xadc vinp vinn vrefp vrefn vcm sample cmpclk {bus('dp', 10)} {bus('dn', 10)} {bus('trim', 5)}"
+            " outp outn rdy vdd 0 juris_adc")
 
 
 def trim_lines(vdd, code):

@@ -19,4 +19,4 @@ We doubled the PMOS and kept the bit scaling. Results at slow:
 | 24 µm / 4 µm | 0.0027 |
 | 24 µm / 6 µm (current) | 0.0001 |
 
-The 18 µm trial was limited by the bit 6 NMOS (see juris_dac-narrow-nmos). The current MSB switches are about 155 Ω (PMOS) and 125 Ω (NMOS) at slow in the linear region, well under the 430 Ω of the plan, because the plan's figure does not cover the slew.
+The 18 µm trial was limited by the bit 6 NMOS (see juris_dac-narrow-nmos). The current MSB switches are about 155 Ω (PMOS) and 125 Ω (NMOS) at slow in the linear region, well under the 430 Ω budget, because that budget assumes an exponential settle and leaves out the slew.
