@@ -18,7 +18,7 @@ Every switch pair is driven by one phase and its complement from plain inverters
 
 ## Results
 
-The first cut works on transistors at every corner. The figures below come from `signoff run signoff/juris.toml` on 2026-12-20 at commit b649501, and the two array rows from `signoff sim signoff/juris.toml dac_settle` at each corner on the same commit. Every figure is from the schematic netlists with estimated wire loads, since no cell is drawn yet. The verdict of that run was SIGNOFF OPEN, with every unmet or unbuilt row listed in `signoff/pending`.
+The first cut works on transistors at every corner. The figures below come from `signoff run signoff/juris.toml` in `.ci/run` on a clean clone at commit 0e2bd5a, on 2026-12-20. The same figures came from the run at commit b649501, which timed the benches. Every figure is from the schematic netlists with estimated wire loads, since no cell is drawn yet. The verdict of that run was SIGNOFF OPEN, with every unmet or unbuilt row listed in `signoff/pending`.
 
 | Row | Limit | Worst | Where | Bench, CPU a run |
 |---|---|---|---|---|
@@ -45,7 +45,7 @@ The first cut works on transistors at every corner. The figures below come from 
 | logic_bench, logic_reset, flow rows | | not built | | not built yet |
 | area | | not built | | no cell is drawn yet |
 
-The trim steps of comparator_trim are referred to the comparator input; the array attenuates the input by about 4%, which the trim bench includes. The whole run took 194 CPU minutes, 25.5 minutes on 8 cores. The convert bench converts, in this order, positions 1020.5, 3.5, 880.5, 150.5, 700.5, 320.5, 512.5 and 511.5 LSB of full scale, the first right after reset, and its trim stays at code 16. The trim bench runs on a reduced array (the MSB, the middle bits, the LSB and the dummy, each as one kit cap_cmim with one bit cell of juris_dac) and includes the front end and the phase drivers.
+The trim steps of comparator_trim are referred to the comparator input. The array attenuates the input by about 4%, and the trim bench, which works from the converter's input, includes that. The whole sign-off takes about 195 CPU minutes, 23 to 26 minutes on 8 cores. The convert bench converts, in this order, positions 1020.5, 3.5, 880.5, 150.5, 700.5, 320.5, 512.5 and 511.5 LSB of full scale, the first right after reset, and its trim stays at code 16. The trim bench runs on a reduced array (the MSB, the middle bits, the LSB and the dummy, each as one kit cap_cmim with one bit cell of juris_dac) and includes the front end and the phase drivers.
 
 ## Set-up and use
 
