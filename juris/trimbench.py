@@ -2,7 +2,7 @@ import math
 import sys
 
 from . import logic, ngspice
-from .trim import MID_SCALE, TRIM_CODES, TRIM_ZERO, majority, trim
+from .trim import MID_SCALE, TRIM_CODES, TRIM_ZERO, trim
 
 PERIOD = logic.PERIOD_NS
 STEP_CYCLES = 3
