@@ -4,9 +4,12 @@ CONFIG := signoff/juris.toml
 RTL := rtl/juris_sar.sv
 COSIM := benches/cosim/juris_sar_cosim.sv
 
-.PHONY: all setup logic test convert signoff clean
+.PHONY: all setup logic layout test convert signoff crossings clean
 
-all: logic
+DRAWN := juris_phase juris_frontend juris_comparator
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+all: logic layout
 
 $(PYTHON): requirements.txt
 	python3 -m venv $(VENV)
@@ -23,15 +26,31 @@ build/cosim/juris_sar.vvp: $(RTL) $(COSIM)
 logic: build/cosim/juris_sar.vvp
 	verilator --lint-only -Wall $(RTL)
 
-test: $(PYTHON) logic
+# LAYOUT
+# Each script draws its cell and writes build/gds/CELL.gds.
+build/gds/%.gds: layout/%.tcl
+	mkdir -p $(dir $@)
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/gds/$*.log 2>&1 || { tail -20 build/gds/$*.log; exit 1; }
+	test -s $@
+
+layout: $(DRAWN:%=build/gds/%.gds)
+
+test: $(PYTHON) logic layout
 	$(PYTHON) -m pytest -q tests
 
-convert: $(PYTHON) logic
-	signoff sim $(CONFIG) convert --corner tt
-	@cat build/signoff/juris.sim.convert/spec/convert/tt/command.log
+# The codes are shown whatever the verdict, and signoff's exit status is kept.
+convert: $(PYTHON) logic layout
+	signoff sim $(CONFIG) convert --corner tt; status=$$?; \
+	cat build/signoff/juris.sim.convert/spec/convert/tt/command.log; exit $$status
 
-signoff: $(PYTHON) logic
+signoff: $(PYTHON) logic layout
 	signoff run $(CONFIG)
+
+# Outside CI: each block's shortest bench at the crossings of signoff's corners. The table
+# is written whatever the verdict, and the verdict is kept.
+crossings: $(PYTHON) logic layout
+	signoff run crossings/juris_crossings.toml --only spec -j 4; status=$$?; \
+	$(PYTHON) -m juris.crossings && exit $$status
 
 clean:
 	rm -rf build

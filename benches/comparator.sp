@@ -64,6 +64,7 @@ cw_rdy rdy 0 10f ; wire
 
 .control
 save v(clkc) v(outp) v(outn) v(rdy) v(vdd) v(xdut.pbias) i(vsupply)
+save v(xdut.latp) v(xdut.latn) v(xdut.midp) v(xdut.midn) v(xdut.intp) v(xdut.intn) v(xdut.latchs) v(xdut.clkd)
 tran 20p 1000n uic
 
 * BIAS START-UP
@@ -98,6 +99,45 @@ while k < 14
   let k = k + 1
 end
 let decisions_ok = (worst_p gt halfvdd) and (worst_n gt halfvdd)
+
+* LATCH OXIDE
+* One record a StrongARM gate net, against ground and the nodes its devices touch
+let vox_max = 0
+let vox = abs(v(xdut.latn))
+foreach node xdut.latp xdut.midp vdd
+  let stress = abs(v(xdut.latn) - v($node))
+  let vox = vox + (stress - vox) * (stress gt vox)
+end
+wrdata oxide_xdut.latn.txt vox
+let vox_max = vox_max + (vecmax(vox) - vox_max) * (vecmax(vox) gt vox_max)
+let vox = abs(v(xdut.latp))
+foreach node xdut.latn xdut.midn vdd
+  let stress = abs(v(xdut.latp) - v($node))
+  let vox = vox + (stress - vox) * (stress gt vox)
+end
+wrdata oxide_xdut.latp.txt vox
+let vox_max = vox_max + (vecmax(vox) - vox_max) * (vecmax(vox) gt vox_max)
+let vox = abs(v(xdut.intp))
+foreach node xdut.midp xdut.latchs
+  let stress = abs(v(xdut.intp) - v($node))
+  let vox = vox + (stress - vox) * (stress gt vox)
+end
+wrdata oxide_xdut.intp.txt vox
+let vox_max = vox_max + (vecmax(vox) - vox_max) * (vecmax(vox) gt vox_max)
+let vox = abs(v(xdut.intn))
+foreach node xdut.midn xdut.latchs
+  let stress = abs(v(xdut.intn) - v($node))
+  let vox = vox + (stress - vox) * (stress gt vox)
+end
+wrdata oxide_xdut.intn.txt vox
+let vox_max = vox_max + (vecmax(vox) - vox_max) * (vecmax(vox) gt vox_max)
+let vox = abs(v(xdut.clkd))
+foreach node xdut.latchs xdut.latp xdut.latn vdd
+  let stress = abs(v(xdut.clkd) - v($node))
+  let vox = vox + (stress - vox) * (stress gt vox)
+end
+wrdata oxide_xdut.clkd.txt vox
+let vox_max = vox_max + (vecmax(vox) - vox_max) * (vecmax(vox) gt vox_max)
 
 * SUPPLY CURRENT OVER ONE CONVERSION
 meas tran iconv avg i(vsupply) from=750n to=1000n

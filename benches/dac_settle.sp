@@ -121,14 +121,20 @@ foreach side n p
 end
 
 * SWITCH OXIDE
-* Largest gate-to-plate voltage of any reference switch, to be compared with VDD
+* One record a reference switch: its gate against its plate and its reference
 let oxide = 0
 foreach side n p
   foreach bit 0 1 2 3 4 5 6 7 8 9 10
-    foreach gate gp gn
-      let across = vecmax(abs(v(x{$side}.xb{$bit}.{$gate}) - v(bp$side$bit)))
-      let oxide = (across gt oxide)*across + (across le oxide)*oxide
-    end
+    let vox = abs(v(x{$side}.xb{$bit}.gp) - v(bp$side$bit))
+    let stress = abs(v(x{$side}.xb{$bit}.gp) - v(vrefp))
+    let vox = vox + (stress - vox) * (stress gt vox)
+    wrdata oxide_{$side}{$bit}_gp.txt vox
+    let oxide = oxide + (vecmax(vox) - oxide) * (vecmax(vox) gt oxide)
+    let vox = abs(v(x{$side}.xb{$bit}.gn) - v(bp$side$bit))
+    let stress = abs(v(x{$side}.xb{$bit}.gn))
+    let vox = vox + (stress - vox) * (stress gt vox)
+    wrdata oxide_{$side}{$bit}_gn.txt vox
+    let oxide = oxide + (vecmax(vox) - oxide) * (vecmax(vox) gt oxide)
   end
 end
 

@@ -132,91 +132,86 @@ let boost_v = vecmin(boosts)
 let boost_max_v = vecmax(boosts)
 
 * GATE OXIDE
-* Every gate against every source, drain and well it meets, in the front end and the phase drivers.
+* Every gate against every source, drain and well it meets, in the front end and the phase drivers,
+* one record a gate net. Inverter gates are also taken against ground.
+let vox_max_v = 0
 let vox = 0 * v(vddfe)
 foreach node VINP BPP10 BPP9 BPP8 BPP7 BPP6 BPP5 BPP4 BPP3 BPP2 BPP1 BPP0 xfrontend.caphip xfrontend.caplop xfrontend.kickp vddfe
   let stress = abs(v(xfrontend.gatep) - v($node))
   let vox = vox + (stress - vox) * (stress gt vox)
 end
+wrdata oxide_xfrontend.gatep.txt vox
+let vox_max_v = vox_max_v + (vecmax(vox) - vox_max_v) * (vecmax(vox) gt vox_max_v)
+let vox = 0 * v(vddfe)
 foreach node xfrontend.caphip xfrontend.gatep xfrontend.cascp xfrontend.caplop
   let stress = abs(v(xfrontend.kickp) - v($node))
   let vox = vox + (stress - vox) * (stress gt vox)
 end
-foreach node xfrontend.kickp xfrontend.caplop
-  let stress = abs(v(PS) - v($node))
-  let vox = vox + (stress - vox) * (stress gt vox)
-end
-foreach node xfrontend.caplop xfrontend.cascp
-  let stress = abs(v(PSB) - v($node))
-  let vox = vox + (stress - vox) * (stress gt vox)
-end
-foreach node xfrontend.caplop
-  let stress = abs(v(xfrontend.psblate) - v($node))
-  let vox = vox + (stress - vox) * (stress gt vox)
-end
-foreach node xfrontend.gatep xfrontend.cascp
-  let stress = abs(v(vddfe) - v($node))
-  let vox = vox + (stress - vox) * (stress gt vox)
-end
+wrdata oxide_xfrontend.kickp.txt vox
+let vox_max_v = vox_max_v + (vecmax(vox) - vox_max_v) * (vecmax(vox) gt vox_max_v)
+let vox = 0 * v(vddfe)
 foreach node VINN BPN10 BPN9 BPN8 BPN7 BPN6 BPN5 BPN4 BPN3 BPN2 BPN1 BPN0 xfrontend.caphin xfrontend.caplon xfrontend.kickn vddfe
   let stress = abs(v(xfrontend.gaten) - v($node))
   let vox = vox + (stress - vox) * (stress gt vox)
 end
+wrdata oxide_xfrontend.gaten.txt vox
+let vox_max_v = vox_max_v + (vecmax(vox) - vox_max_v) * (vecmax(vox) gt vox_max_v)
+let vox = 0 * v(vddfe)
 foreach node xfrontend.caphin xfrontend.gaten xfrontend.cascn xfrontend.caplon
   let stress = abs(v(xfrontend.kickn) - v($node))
   let vox = vox + (stress - vox) * (stress gt vox)
 end
-foreach node xfrontend.kickn xfrontend.caplon
-  let stress = abs(v(PS) - v($node))
-  let vox = vox + (stress - vox) * (stress gt vox)
-end
-foreach node xfrontend.caplon xfrontend.cascn
-  let stress = abs(v(PSB) - v($node))
-  let vox = vox + (stress - vox) * (stress gt vox)
-end
-foreach node xfrontend.caplon
-  let stress = abs(v(xfrontend.psblate) - v($node))
-  let vox = vox + (stress - vox) * (stress gt vox)
-end
-foreach node xfrontend.gaten xfrontend.cascn
+wrdata oxide_xfrontend.kickn.txt vox
+let vox_max_v = vox_max_v + (vecmax(vox) - vox_max_v) * (vecmax(vox) gt vox_max_v)
+let vox = 0 * v(vddfe)
+foreach node xfrontend.gatep xfrontend.cascp xfrontend.gaten xfrontend.cascn
   let stress = abs(v(vddfe) - v($node))
   let vox = vox + (stress - vox) * (stress gt vox)
 end
-foreach node vddfe xfrontend.psblate
+wrdata oxide_vddfe.txt vox
+let vox_max_v = vox_max_v + (vecmax(vox) - vox_max_v) * (vecmax(vox) gt vox_max_v)
+let vox = 0 * v(vddfe)
+foreach node xfrontend.caplop xfrontend.caplon
+  let stress = abs(v(xfrontend.psblate) - v($node))
+  let vox = vox + (stress - vox) * (stress gt vox)
+end
+wrdata oxide_xfrontend.psblate.txt vox
+let vox_max_v = vox_max_v + (vecmax(vox) - vox_max_v) * (vecmax(vox) gt vox_max_v)
+let vox = abs(v(PS))
+foreach node xfrontend.kickp xfrontend.caplop xfrontend.kickn xfrontend.caplon vddfe xfrontend.psblate
   let stress = abs(v(PS) - v($node))
   let vox = vox + (stress - vox) * (stress gt vox)
 end
-let stress = abs(v(PS))
-let vox = vox + (stress - vox) * (stress gt vox)
-foreach node TOPP TOPN VCM
+wrdata oxide_PS.txt vox
+let vox_max_v = vox_max_v + (vecmax(vox) - vox_max_v) * (vecmax(vox) gt vox_max_v)
+let vox = abs(v(PSB))
+foreach node xfrontend.caplop xfrontend.cascp xfrontend.caplon xfrontend.cascn PS vddph
+  let stress = abs(v(PSB) - v($node))
+  let vox = vox + (stress - vox) * (stress gt vox)
+end
+wrdata oxide_PSB.txt vox
+let vox_max_v = vox_max_v + (vecmax(vox) - vox_max_v) * (vecmax(vox) gt vox_max_v)
+let vox = abs(v(PT))
+foreach node TOPP TOPN VCM PSB vddph
   let stress = abs(v(PT) - v($node))
   let vox = vox + (stress - vox) * (stress gt vox)
 end
+wrdata oxide_PT.txt vox
+let vox_max_v = vox_max_v + (vecmax(vox) - vox_max_v) * (vecmax(vox) gt vox_max_v)
+let vox = abs(v(SAMPLE))
 foreach node PTB vddph
   let stress = abs(v(SAMPLE) - v($node))
   let vox = vox + (stress - vox) * (stress gt vox)
 end
-let stress = abs(v(SAMPLE))
-let vox = vox + (stress - vox) * (stress gt vox)
+wrdata oxide_SAMPLE.txt vox
+let vox_max_v = vox_max_v + (vecmax(vox) - vox_max_v) * (vecmax(vox) gt vox_max_v)
+let vox = abs(v(PTB))
 foreach node PT vddph
   let stress = abs(v(PTB) - v($node))
   let vox = vox + (stress - vox) * (stress gt vox)
 end
-let stress = abs(v(PTB))
-let vox = vox + (stress - vox) * (stress gt vox)
-foreach node PSB vddph
-  let stress = abs(v(PT) - v($node))
-  let vox = vox + (stress - vox) * (stress gt vox)
-end
-let stress = abs(v(PT))
-let vox = vox + (stress - vox) * (stress gt vox)
-foreach node PS vddph
-  let stress = abs(v(PSB) - v($node))
-  let vox = vox + (stress - vox) * (stress gt vox)
-end
-let stress = abs(v(PSB))
-let vox = vox + (stress - vox) * (stress gt vox)
-let vox_max_v = vecmax(vox)
+wrdata oxide_PTB.txt vox
+let vox_max_v = vox_max_v + (vecmax(vox) - vox_max_v) * (vecmax(vox) gt vox_max_v)
 
 * MSB SWITCH RESISTANCE
 * Taken where the switch has 5 mV across it late in each settling, so the gate is fully up.

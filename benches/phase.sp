@@ -97,24 +97,37 @@ meas tran iphase avg i(vphase) from=20n to=270n
 let idd_phase_ua = -iphase * 1e6
 
 * GATE OXIDE OF THE INVERTERS
+* One record a gate net, against ground, the supply and the stage's output
+let vox_max = 0
 let vox = abs(v(SAMPLE))
 foreach node PTB vddph
   let stress = abs(v(SAMPLE) - v($node))
   let vox = vox + (stress - vox) * (stress gt vox)
 end
-foreach gate PTB PT PSB
-  let stress = abs(v($gate))
-  let vox = vox + (stress - vox) * (stress gt vox)
-  let stress = abs(v($gate) - v(vddph))
+wrdata oxide_SAMPLE.txt vox
+let vox_max = vox_max + (vecmax(vox) - vox_max) * (vecmax(vox) gt vox_max)
+let vox = abs(v(PTB))
+foreach node PT vddph
+  let stress = abs(v(PTB) - v($node))
   let vox = vox + (stress - vox) * (stress gt vox)
 end
-let stress = abs(v(PTB) - v(PT))
-let vox = vox + (stress - vox) * (stress gt vox)
-let stress = abs(v(PT) - v(PSB))
-let vox = vox + (stress - vox) * (stress gt vox)
-let stress = abs(v(PSB) - v(PS))
-let vox = vox + (stress - vox) * (stress gt vox)
-let vox_phase_v = vecmax(vox)
+wrdata oxide_PTB.txt vox
+let vox_max = vox_max + (vecmax(vox) - vox_max) * (vecmax(vox) gt vox_max)
+let vox = abs(v(PT))
+foreach node PSB vddph
+  let stress = abs(v(PT) - v($node))
+  let vox = vox + (stress - vox) * (stress gt vox)
+end
+wrdata oxide_PT.txt vox
+let vox_max = vox_max + (vecmax(vox) - vox_max) * (vecmax(vox) gt vox_max)
+let vox = abs(v(PSB))
+foreach node PS vddph
+  let stress = abs(v(PSB) - v($node))
+  let vox = vox + (stress - vox) * (stress gt vox)
+end
+wrdata oxide_PSB.txt vox
+let vox_max = vox_max + (vecmax(vox) - vox_max) * (vecmax(vox) gt vox_max)
+let vox_phase_v = vox_max
 
 print pt_rise_ps ps_rise_ps pt_fall_ps ptb_rise_ps psb_rise_ps ps_fall_ps pt_to_psb_ps
 print pt_edge_ps ps_edge_ps idd_phase_ua vox_phase_v

@@ -29,8 +29,6 @@ xfollowp KICKP GATEP CAPLOP VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p 
 xcascodep GATEP VDD CASCP VSS sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u ; oxide protection
 xdischargep CASCP PSB VSS VSS sg13_lv_nmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u ; gate off at hold
 xholdgatep CASCP KICKP CAPLOP VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; gate held until kick
-cw_gatep GATEP VSS 10f ; wire
-cw_caphip CAPHIP VSS 5f ; wire and well
 
 * SAMPLING SWITCHES, N SIDE
 xsamplen9 BPN9 GATEN VINN VSS sg13_lv_nmos w=4.8u l=0.13u ng=2 as=1.632p ad=0.912p ps=10.96u pd=5.56u ; 512 units
@@ -58,8 +56,6 @@ xfollown KICKN GATEN CAPLON VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p 
 xcascoden GATEN VDD CASCN VSS sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u ; oxide protection
 xdischargen CASCN PSB VSS VSS sg13_lv_nmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u ; gate off at hold
 xholdgaten CASCN KICKN CAPLON VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; gate held until kick
-cw_gaten GATEN VSS 10f ; wire
-cw_caphin CAPHIN VSS 5f ; wire and well
 
 * LOW-PLATE RELEASE
 * PSBLATE follows PS inverted and falls slowly, so each low plate stays grounded while its gate
@@ -71,5 +67,4 @@ xlatep PSBLATE PS VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.2
 * NMOS only, since a PMOS conducts almost nothing at VCM, so PTB has no load in this block.
 xtopp TOPP PT VCM VSS sg13_lv_nmos w=24u l=0.13u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u ; about 800 ohm at slow
 xtopn TOPN PT VCM VSS sg13_lv_nmos w=24u l=0.13u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u ; about 800 ohm at slow
-cw_vcm VCM VSS 5f ; wire
 .ends

@@ -1,7 +1,8 @@
 import math
 import sys
 
-from . import logic, ngspice
+from . import logic, ngspice, trimbench
+from .trim import trim
 
 # Mid-code positions of the eight DC inputs, in the order converted. Large
 # alternating steps put each conversion after its opposite full scale.
@@ -96,8 +97,16 @@ def deck(corner, inputs, trim_code):
 def main():
     corner = ngspice.corner()
     inputs = [differential(position) for position in POSITIONS]
+
+    # TRIM
+    # The same procedure and reduced array as the trim bench, at this corner and sample.
+    bench = trimbench.Bench(corner)
+    result = trim(bench, trimbench.SLOPE, search_votes=5, final_votes=31)
+    print(f"trim code {result.code} after {result.decisions} decisions; {bench.steps} steps on the reduced array")
+
+    # CONVERSIONS
     logic.compile_logic(corner["folder"])
-    found = ngspice.run(deck(corner, inputs, trim_code=16), corner["folder"], "convert")
+    found = ngspice.run(deck(corner, inputs, trim_code=result.code), corner["folder"], "convert")
     codes = read_codes(found, len(inputs))
     errors, worst = code_errors(codes, inputs)
     for index, (volts, code, error) in enumerate(zip(inputs, codes, errors)):

@@ -5,10 +5,20 @@ from . import logic, ngspice
 from .trim import MID_SCALE, TRIM_CODES, TRIM_ZERO, trim
 
 PERIOD = logic.PERIOD_NS
-STEP_CYCLES = 3
 FIRST_STEP = PERIOD  # a whole hold cycle charges the bootstrap capacitors first
+
+# STEP TIMING, IN CYCLES
+# Tracking of 0.75 cycle is over 30 time constants of the sampling switches. The comparator
+# fires half a cycle after SAMPLE falls, as in a conversion, and the next step's sources
+# change after the decision is read.
+STEP_CYCLES = 2
+TRACK = 0.75
+FIRE = 1.25
+READ = 1.9
 SEARCH_MV = 64.0
+FIRST_SEARCH_MV = 32.0
 RESOLUTION_MV = 0.125
+REPEATS = 2
 STEP_GUESS_MV = 2.5
 SLOPE = -1  # raising the trim code lowers the offset
 
@@ -53,34 +63,11 @@ def frontend_ports(side):
     return " ".join(names[plate] for plate in reversed(range(11)))
 
 
-def pwl(points):
-    return " ".join(f"{time:g}n {volts:.7g}" for time, volts in points)
-
-
-def held(points):
-    """Levels that each hold until the next one, with 1 ns ramps."""
-    out = [(0.0, points[0][1])]
-    for time, volts in points[1:]:
-        out += [(time, out[-1][1]), (time + 1, volts)]
-    return out
-
-
-def deck(corner, trim_code, dac_code, inputs_mv):
-    """Sample-and-compare steps of three cycles, one for each differential input."""
+def deck(corner):
+    """The reduced converter, clocked in steps of STEP_CYCLES; inputs, trim and data are DC sources that each step alters."""
     vdd, vcm = corner["vdd"], corner["vcm"]
-    steps = len(inputs_mv)
-    stop = FIRST_STEP + steps * STEP_CYCLES * PERIOD
-
-    # each step: track from its start for 1.5 cycles, fire at cycle 2, read before cycle 3
-    sample, fire, level = [(0, 0)], [(0, 0)], {"p": [], "n": []}
-    for step in range(steps):
-        start = FIRST_STEP + step * STEP_CYCLES * PERIOD
-        sample += [(start, 0), (start + 0.1, vdd), (start + 1.5 * PERIOD, vdd), (start + 1.5 * PERIOD + 0.1, 0)]
-        fire += [(start + 2 * PERIOD, 0), (start + 2 * PERIOD + 0.1, vdd),
-                 (start + 2.5 * PERIOD, vdd), (start + 2.5 * PERIOD + 0.1, 0)]
-        for side, sign in (("p", 1), ("n", -1)):
-            level[side].append((start - 0.45 * PERIOD, vcm + sign * inputs_mv[step] / 2000))
-    lines = [
+    period = STEP_CYCLES * PERIOD
+    return "\n".join([
         "* JURIS sample-and-compare steps on a reduced array",
         f'.include "{corner["header"]}"',
         f'.include "{corner["netlist"]}"',
@@ -88,15 +75,15 @@ def deck(corner, trim_code, dac_code, inputs_mv):
         *logic.supply_lines(vdd, corner["vref"], vcm),
         "",
         "* INPUTS AND CONTROL",
-        f"vvinp vinp_source 0 pwl({pwl(held(level['p']))})",
+        f"vvinp vinp_source 0 {vcm}",
         "rvinp vinp_source vinp 100",
-        f"vvinn vinn_source 0 pwl({pwl(held(level['n']))})",
+        f"vvinn vinn_source 0 {vcm}",
         "rvinn vinn_source vinn 100",
-        f"vsample sample_source 0 pwl({pwl(sample)})",
+        f"vsample sample_source 0 pulse(0 {vdd} {FIRST_STEP:g}n 0.1n 0.1n {TRACK * PERIOD - 0.1:g}n {period:g}n)",
         "rsample sample_source sample 300",
-        f"vfire fire_source 0 pwl({pwl(fire)})",
+        f"vfire fire_source 0 pulse(0 {vdd} {FIRST_STEP + FIRE * PERIOD:g}n 0.1n 0.1n {0.5 * PERIOD - 0.1:g}n {period:g}n)",
         "rfire fire_source cmpclk 300",
-        *logic.trim_lines(vdd, trim_code),
+        *logic.trim_lines(vdd, TRIM_ZERO),
         "cload_outp outp 0 5f",
         "cload_outn outn 0 5f",
         "",
@@ -107,36 +94,56 @@ def deck(corner, trim_code, dac_code, inputs_mv):
         "cw_topp topp 0 8f",
         "cw_topn topn 0 8f",
         "",
-        *load_lines("p", dac_code, vdd),
-        *load_lines("n", dac_code, vdd),
+        *load_lines("p", MID_SCALE, vdd),
+        *load_lines("n", MID_SCALE, vdd),
         "",
-        ".control",
-        "save outp rdy",
-        f"tran 0.5n {stop:g}n",
-    ]
-    for step in range(steps):
-        start = FIRST_STEP + step * STEP_CYCLES * PERIOD
-        lines.append(f"meas tran out_{step} find v(outp) at={start + 2.9 * PERIOD:g}n")
-        lines.append(f"meas tran ready_{step} max v(rdy) from={start + 2 * PERIOD:g}n to={start + 2.5 * PERIOD:g}n")
-    lines += [".endc", ".end", ""]
-    return "\n".join(lines)
+        ".save outp rdy",
+        ".end",
+        "",
+    ])
 
 
 class Bench:
-    """Decisions of the transistors, one ngspice run for each batch."""
+    """Decisions of the transistors, one transient for the whole bench, carried on from step to step."""
 
     def __init__(self, corner):
-        self.corner, self.runs, self.steps = corner, 0, 0
+        self.corner, self.steps = corner, 0
+        self.session = ngspice.Session(deck(corner), corner["folder"] / "runs", "steps")
+
+    def apply(self, trim_code, dac_code, input_mv):
+        vdd, vcm = self.corner["vdd"], self.corner["vcm"]
+        self.session.alter("vvinp", vcm + input_mv / 2000)
+        self.session.alter("vvinn", vcm - input_mv / 2000)
+        for bit in range(5):
+            self.session.alter(f"vtrim{bit}", vdd if trim_code >> bit & 1 else 0)
+        for side in "pn":
+            for name, *_ in GROUPS:
+                self.session.alter(f"v{side}_{name}_data", vdd if group_data(name, dac_code, side) else 0)
 
     def compare(self, trim_code, dac_code, inputs_mv):
-        name = f"steps{self.runs:03d}"
-        found = ngspice.run(deck(self.corner, trim_code, dac_code, inputs_mv), self.corner["folder"] / "runs", name)
-        self.runs += 1
-        self.steps += len(inputs_mv)
-        return decisions(found, len(inputs_mv), self.corner["vdd"])
+        answers = []
+        for input_mv in inputs_mv:
+            self.apply(trim_code, dac_code, input_mv)
+            start = FIRST_STEP + self.steps * STEP_CYCLES * PERIOD
+            self.session.run_to(start + READ * PERIOD)
+            times = self.session.vector("time")
+            ready = self.session.vector("rdy")
+            window = [level for time, level in zip(times, ready) if time * 1e9 >= start + FIRE * PERIOD]
+            answers += decisions({"out_0": self.session.vector("outp")[-1], "ready_0": max(window, default=0.0)},
+                                 1, self.corner["vdd"])
+            self.steps += 1
+        return answers
 
     def __call__(self, trim_code, dac_code, count):
-        return self.compare(trim_code, dac_code, [0.0] * count)
+        """count decisions with shorted inputs.
+
+        The transient has no device noise, so a batch runs REPEATS steps, and when those agree
+        the rest of the batch repeats their answer.
+        """
+        answers = self.compare(trim_code, dac_code, [0.0] * min(count, REPEATS))
+        if len(set(answers)) > 1:
+            answers += self.compare(trim_code, dac_code, [0.0] * (count - len(answers)))
+        return answers + answers[-1:] * (count - len(answers))
 
 
 def decisions(found, count, vdd):
@@ -154,7 +161,7 @@ def decisions(found, count, vdd):
     return answers
 
 
-def offset(bench, trim_code, guess=0.0, width=SEARCH_MV):
+def offset(bench, trim_code, guess=0.0, width=SEARCH_MV, resolution=RESOLUTION_MV):
     """The differential input, in mV, at which the decision at mid-scale flips.
 
     The array inverts the input, so OUTP is high below the offset and low above it. The
@@ -169,7 +176,7 @@ def offset(bench, trim_code, guess=0.0, width=SEARCH_MV):
         if width >= SEARCH_MV:
             raise ngspice.SimulationError(f"trim {trim_code}: the offset lies outside {low:g} to {high:g} mV ({ends})")
         guess, width = 0.0, SEARCH_MV
-    for _ in range(math.ceil(math.log2((high - low) / RESOLUTION_MV))):
+    for _ in range(math.ceil(math.log2((high - low) / resolution))):
         middle = (low + high) / 2
         if bench.compare(trim_code, MID_SCALE, [middle])[0]:
             low = middle
@@ -183,19 +190,20 @@ def main():
     bench = Bench(corner)
 
     # UNTRIMMED OFFSET AND TRIM STEP
-    # The other codes are searched on brackets around where the nominal step puts them.
-    untrimmed = offset(bench, TRIM_ZERO)
+    # Codes 0 and 31 are searched around where the carry step puts them, and to four times
+    # the resolution, which moves the mean step by less than 0.02 mV.
+    untrimmed = offset(bench, TRIM_ZERO, 0.0, FIRST_SEARCH_MV)
     below = offset(bench, TRIM_ZERO - 1, untrimmed - SLOPE * STEP_GUESS_MV, 2.0)
-    lowest = offset(bench, 0, untrimmed - SLOPE * TRIM_ZERO * STEP_GUESS_MV, 16.0)
-    highest = offset(bench, TRIM_CODES - 1, untrimmed + SLOPE * (TRIM_ZERO - 1) * STEP_GUESS_MV, 16.0)
-    mean_step = SLOPE * (highest - lowest) / (TRIM_CODES - 1)
     carry_step = SLOPE * (untrimmed - below)
+    lowest = offset(bench, 0, untrimmed - SLOPE * TRIM_ZERO * carry_step, 6.0, 4 * RESOLUTION_MV)
+    highest = offset(bench, TRIM_CODES - 1, untrimmed + SLOPE * (TRIM_ZERO - 1) * carry_step, 6.0, 4 * RESOLUTION_MV)
+    mean_step = SLOPE * (highest - lowest) / (TRIM_CODES - 1)
 
     # TRIM PROCEDURE AND TRIMMED OFFSET
     result = trim(bench, SLOPE, search_votes=5, final_votes=31)
     trimmed = offset(bench, result.code, untrimmed + SLOPE * (result.code - TRIM_ZERO) * mean_step, 2.0)
 
-    print(f"trim code {result.code} after {result.decisions} decisions; {bench.steps} steps in {bench.runs} runs")
+    print(f"trim code {result.code} after {result.decisions} decisions; {bench.steps} steps in one transient")
     print(f"offsets at codes 0, 15, 16 and 31: {lowest:.3f} {below:.3f} {untrimmed:.3f} {highest:.3f} mV")
     print(f"offset_untrimmed_mv = {untrimmed:.4f}")
     print(f"trim_step_mv = {mean_step:.4f}")

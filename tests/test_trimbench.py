@@ -1,7 +1,7 @@
 import pytest
 
 from juris import ngspice
-from juris.trimbench import UNIT_FF, decisions, group_data, group_side, held
+from juris.trimbench import REPEATS, UNIT_FF, Bench, decisions, group_data, group_side
 
 
 def test_group_side_matches_units():
@@ -26,10 +26,6 @@ def test_split_middle_group_fails():
         group_data("middle", 0b1000000010, "p")
 
 
-def test_held_levels():
-    assert held([(0, 1.0), (10, 2.0)]) == [(0.0, 1.0), (10, 1.0), (11, 2.0)]
-
-
 def test_decisions_read_both_ways():
     found = {"out_0": 1.19, "ready_0": 1.2, "out_1": 0.01, "ready_1": 1.1}
     assert decisions(found, 2, 1.2) == [True, False]
@@ -45,3 +41,33 @@ def test_decisions_read_both_ways():
 def test_missing_or_undecided_step_fails(found):
     with pytest.raises(ngspice.SimulationError):
         decisions(found, 1, 1.2)
+
+
+class Steps(Bench):
+    """A bench whose steps come from a list instead of ngspice."""
+
+    def __init__(self, answers):
+        self.answers, self.asked = list(answers), 0
+
+    def compare(self, trim_code, dac_code, inputs_mv):
+        self.asked += len(inputs_mv)
+        return [self.answers.pop(0) for _ in inputs_mv]
+
+
+def test_agreeing_steps_stand_for_the_batch():
+    bench = Steps([False] * REPEATS)
+    assert bench(16, 513, 16) == [False] * 16
+    assert bench.asked == REPEATS
+
+
+def test_disagreeing_steps_run_the_whole_batch():
+    answers = [True, False] + [True] * 14
+    bench = Steps(answers)
+    assert bench(16, 513, 16) == answers
+    assert bench.asked == 16
+
+
+def test_short_batch_runs_whole():
+    bench = Steps([True])
+    assert bench(16, 512, 1) == [True]
+    assert bench.asked == 1
