@@ -4,7 +4,7 @@ CONFIG := signoff/juris.toml
 RTL := rtl/juris_sar.sv
 COSIM := benches/cosim/juris_sar_cosim.sv
 
-.PHONY: all setup logic layout test convert signoff crossings clean
+.PHONY: all setup logic layout core-png test convert signoff crossings clean
 
 DRAWN := juris_phase juris_frontend juris_comparator
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -33,7 +33,13 @@ build/gds/%.gds: layout/%.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/gds/$*.log 2>&1 || { tail -20 build/gds/$*.log; exit 1; }
 	test -s $@
 
+build/gds/juris_comparator.gds: layout/juris_comparator_unit.py
+
 layout: $(DRAWN:%=build/gds/%.gds)
+
+# The README's picture of the drawn core, doc/juris_core.png, from the built GDS.
+core-png: layout
+	klayout -zz -r layout/render.py
 
 test: $(PYTHON) logic layout
 	$(PYTHON) -m pytest -q tests

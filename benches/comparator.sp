@@ -22,12 +22,14 @@ vclock clocksrc 0 pwl(0 0
 rclock clocksrc clkc 50
 
 * INPUT SAMPLING
-* The top plates are sampled at vcm +- 0.44 mV and float from 54.7 ns to the end of each
-* conversion. Conversions 1 to 3 take -0.88 mV, +0.88 mV and -0.88 mV.
+* The top plates are sampled at vcm +- 6 mV and float from 54.7 ns to the end of each
+* conversion. Conversions 1 to 3 take -12 mV, +12 mV and -12 mV, which clears the drawn
+* cell's offset of about 7 mV at mid trim code. The decision time at 0.88 mV about the
+* cell's own trip point is judged in signoff/juris_comparator.toml.
 vsample sample 0 pwl(0 0 0.1n {vdd} 54.6875n {vdd} 54.7875n 0 250n 0) r=0 td=250n
 vsampleb sampleb 0 pwl(0 {vdd} 0.1n 0 54.6875n 0 54.7875n {vdd} 250n {vdd}) r=0 td=250n
-vinp inpsrc 0 pwl(0 {vcm-0.44m} 490n {vcm-0.44m} 491n {vcm+0.44m} 740n {vcm+0.44m} 741n {vcm-0.44m})
-vinn innsrc 0 pwl(0 {vcm+0.44m} 490n {vcm+0.44m} 491n {vcm-0.44m} 740n {vcm-0.44m} 741n {vcm+0.44m})
+vinp inpsrc 0 pwl(0 {vcm-6m} 490n {vcm-6m} 491n {vcm+6m} 740n {vcm+6m} 741n {vcm-6m})
+vinn innsrc 0 pwl(0 {vcm+6m} 490n {vcm+6m} 491n {vcm-6m} 740n {vcm-6m} 741n {vcm+6m})
 rinp inpsrc inpsw 100
 rinn innsrc innsw 100
 xsnp inpsw sample inp 0 sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u

@@ -23,7 +23,6 @@ xb4 loop pbias VDD VDD sg13_lv_pmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.68u pd=20
 xstart loop VSS VDD VDD sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; start-up trickle
 xsupply vref VSS VDD VDD sg13_lv_pmos w=0.15u l=6u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; supply compensation
 xcbias pbias VDD cap_cmim w=16u l=16u ; tail gate decoupling
-cw_pbias pbias VDD 5f ; wire
 
 * PREAMPLIFIER TAILS
 * Split tails with Rdeg between the sources: no DC drop at balance, so no headroom is lost.
@@ -32,10 +31,6 @@ xtailn tailn pbias VDD VDD sg13_lv_pmos w=120u l=0.5u ng=12 as=25.8p ad=22.8p ps
 xswp srcp tailon tailp VDD sg13_lv_pmos w=30u l=0.13u ng=6 as=7.2p ad=5.7p ps=42.88u pd=32.28u ; small drop
 xswn srcn tailon tailn VDD sg13_lv_pmos w=30u l=0.13u ng=6 as=7.2p ad=5.7p ps=42.88u pd=32.28u
 xrdeg srcp srcn VSS rppd w=1u l=4.6u ; Rdeg, evens the steps
-cw_tailp tailp VSS 3f ; wire
-cw_tailn tailn VSS 3f ; wire
-cw_srcp srcp VSS 3f ; wire
-cw_srcn srcn VSS 3f ; wire
 
 * TAIL ENABLE
 * The tails run while CLKC is high and no decision is made, which stops the integrators as
@@ -46,116 +41,138 @@ xtonp3 tailon setn VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u 
 xtonn1 tailon CLKC tailon1 VSS sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u ; drives both switches
 xtonn2 tailon1 setp tailon2 VSS sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 xtonn3 tailon2 setn VSS VSS sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-cw_tailon tailon VSS 5f ; wire
 
 * INPUT PAIR AND INTEGRATORS
 xinp intn INP srcp srcp sg13_lv_pmos w=128u l=0.15u ng=16 as=26.72p ad=24.32p ps=150.7u pd=134.1u ; headroom at 1.08 V
 xinn intp INN srcn srcn sg13_lv_pmos w=128u l=0.15u ng=16 as=26.72p ad=24.32p ps=150.7u pd=134.1u
 xresetp intp reset VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xresetn intn reset VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xfixp intp VSS cap_cmim w=5.75u l=5.75u ; sets the step
-xfixn intn VSS cap_cmim w=5.75u l=5.75u
-cw_intp intp VSS 4f ; wire
-cw_intn intn VSS 4f ; wire
-cw_reset reset VSS 3f ; wire
+xfixp intp VSS cap_cmim w=2.8u l=2.8u ; trims the step set by the unit and the drawn wiring
+xfixn intn VSS cap_cmim w=2.8u l=2.8u
 
 * TRIM
 * Offset binary: bit i puts 2^i units on intp when set and on intn when clear. Each unit
-* is a separate minimum cap_cmim with two switch fingers of its own, so every bit scales exactly.
+* is a separate small cap_cmim with two switch fingers of its own, so every bit scales exactly.
+* The unit is 1.34 um rather than near the 1.14 um minimum, because the drawn wiring on intp
+* and intn would otherwise pull the step well below its target.
+* Bits 2 to 4 are split into columns of two units with a switch and plate each, because
+* plate wiring that joined the columns made an open switch leave much of its bit in place.
 * BIT 0
 xtrimi0n trimb0 TRIM0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; code inverter
 xtrimi0p trimb0 TRIM0 VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xtrimsp0 platep0 TRIM0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=2 as=0.102p ad=0.057p ps=1.96u pd=1.06u ; two 0.15u fingers per unit
 xtrimsn0 platen0 trimb0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=2 as=0.102p ad=0.057p ps=1.96u pd=1.06u
-xtrimp0_0 intp platep0 cap_cmim w=1.14u l=1.14u
-xtrimn0_0 intn platen0 cap_cmim w=1.14u l=1.14u
+xtrimp0_0 intp platep0 cap_cmim w=1.34u l=1.34u
+xtrimn0_0 intn platen0 cap_cmim w=1.34u l=1.34u
 * BIT 1
 xtrimi1n trimb1 TRIM1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xtrimi1p trimb1 TRIM1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xtrimsp1 platep1 TRIM1 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=4 as=0.159p ad=0.114p ps=3.02u pd=2.12u
 xtrimsn1 platen1 trimb1 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=4 as=0.159p ad=0.114p ps=3.02u pd=2.12u
-xtrimp1_0 intp platep1 cap_cmim w=1.14u l=1.14u
-xtrimp1_1 intp platep1 cap_cmim w=1.14u l=1.14u
-xtrimn1_0 intn platen1 cap_cmim w=1.14u l=1.14u
-xtrimn1_1 intn platen1 cap_cmim w=1.14u l=1.14u
+xtrimp1_0 intp platep1 cap_cmim w=1.34u l=1.34u
+xtrimp1_1 intp platep1 cap_cmim w=1.34u l=1.34u
+xtrimn1_0 intn platen1 cap_cmim w=1.34u l=1.34u
+xtrimn1_1 intn platen1 cap_cmim w=1.34u l=1.34u
 * BIT 2
 xtrimi2n trimb2 TRIM2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xtrimi2p trimb2 TRIM2 VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xtrimsp2 platep2 TRIM2 VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=8 as=0.273p ad=0.228p ps=5.14u pd=4.24u
-xtrimsn2 platen2 trimb2 VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=8 as=0.273p ad=0.228p ps=5.14u pd=4.24u
-xtrimp2_0 intp platep2 cap_cmim w=1.14u l=1.14u
-xtrimp2_1 intp platep2 cap_cmim w=1.14u l=1.14u
-xtrimp2_2 intp platep2 cap_cmim w=1.14u l=1.14u
-xtrimp2_3 intp platep2 cap_cmim w=1.14u l=1.14u
-xtrimn2_0 intn platen2 cap_cmim w=1.14u l=1.14u
-xtrimn2_1 intn platen2 cap_cmim w=1.14u l=1.14u
-xtrimn2_2 intn platen2 cap_cmim w=1.14u l=1.14u
-xtrimn2_3 intn platen2 cap_cmim w=1.14u l=1.14u
+xtrimsp2_0 platep2_0 TRIM2 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=4 as=0.159p ad=0.114p ps=3.02u pd=2.12u ; one switch and plate per column of two units
+xtrimsp2_1 platep2_1 TRIM2 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=4 as=0.159p ad=0.114p ps=3.02u pd=2.12u
+xtrimsn2_0 platen2_0 trimb2 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=4 as=0.159p ad=0.114p ps=3.02u pd=2.12u
+xtrimsn2_1 platen2_1 trimb2 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=4 as=0.159p ad=0.114p ps=3.02u pd=2.12u
+xtrimp2_0 intp platep2_0 cap_cmim w=1.34u l=1.34u
+xtrimp2_1 intp platep2_0 cap_cmim w=1.34u l=1.34u
+xtrimp2_2 intp platep2_1 cap_cmim w=1.34u l=1.34u
+xtrimp2_3 intp platep2_1 cap_cmim w=1.34u l=1.34u
+xtrimn2_0 intn platen2_0 cap_cmim w=1.34u l=1.34u
+xtrimn2_1 intn platen2_0 cap_cmim w=1.34u l=1.34u
+xtrimn2_2 intn platen2_1 cap_cmim w=1.34u l=1.34u
+xtrimn2_3 intn platen2_1 cap_cmim w=1.34u l=1.34u
 * BIT 3
 xtrimi3n trimb3 TRIM3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xtrimi3p trimb3 TRIM3 VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xtrimsp3 platep3 TRIM3 VSS VSS sg13_lv_nmos w=2.4u l=0.13u ng=16 as=0.501p ad=0.456p ps=9.38u pd=8.48u
-xtrimsn3 platen3 trimb3 VSS VSS sg13_lv_nmos w=2.4u l=0.13u ng=16 as=0.501p ad=0.456p ps=9.38u pd=8.48u
-xtrimp3_0 intp platep3 cap_cmim w=1.14u l=1.14u
-xtrimp3_1 intp platep3 cap_cmim w=1.14u l=1.14u
-xtrimp3_2 intp platep3 cap_cmim w=1.14u l=1.14u
-xtrimp3_3 intp platep3 cap_cmim w=1.14u l=1.14u
-xtrimp3_4 intp platep3 cap_cmim w=1.14u l=1.14u
-xtrimp3_5 intp platep3 cap_cmim w=1.14u l=1.14u
-xtrimp3_6 intp platep3 cap_cmim w=1.14u l=1.14u
-xtrimp3_7 intp platep3 cap_cmim w=1.14u l=1.14u
-xtrimn3_0 intn platen3 cap_cmim w=1.14u l=1.14u
-xtrimn3_1 intn platen3 cap_cmim w=1.14u l=1.14u
-xtrimn3_2 intn platen3 cap_cmim w=1.14u l=1.14u
-xtrimn3_3 intn platen3 cap_cmim w=1.14u l=1.14u
-xtrimn3_4 intn platen3 cap_cmim w=1.14u l=1.14u
-xtrimn3_5 intn platen3 cap_cmim w=1.14u l=1.14u
-xtrimn3_6 intn platen3 cap_cmim w=1.14u l=1.14u
-xtrimn3_7 intn platen3 cap_cmim w=1.14u l=1.14u
+xtrimsp3_0 platep3_0 TRIM3 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=4 as=0.159p ad=0.114p ps=3.02u pd=2.12u
+xtrimsp3_1 platep3_1 TRIM3 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=4 as=0.159p ad=0.114p ps=3.02u pd=2.12u
+xtrimsp3_2 platep3_2 TRIM3 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=4 as=0.159p ad=0.114p ps=3.02u pd=2.12u
+xtrimsp3_3 platep3_3 TRIM3 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=4 as=0.159p ad=0.114p ps=3.02u pd=2.12u
+xtrimsn3_0 platen3_0 trimb3 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=4 as=0.159p ad=0.114p ps=3.02u pd=2.12u
+xtrimsn3_1 platen3_1 trimb3 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=4 as=0.159p ad=0.114p ps=3.02u pd=2.12u
+xtrimsn3_2 platen3_2 trimb3 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=4 as=0.159p ad=0.114p ps=3.02u pd=2.12u
+xtrimsn3_3 platen3_3 trimb3 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=4 as=0.159p ad=0.114p ps=3.02u pd=2.12u
+xtrimp3_0 intp platep3_0 cap_cmim w=1.34u l=1.34u
+xtrimp3_1 intp platep3_0 cap_cmim w=1.34u l=1.34u
+xtrimp3_2 intp platep3_1 cap_cmim w=1.34u l=1.34u
+xtrimp3_3 intp platep3_1 cap_cmim w=1.34u l=1.34u
+xtrimp3_4 intp platep3_2 cap_cmim w=1.34u l=1.34u
+xtrimp3_5 intp platep3_2 cap_cmim w=1.34u l=1.34u
+xtrimp3_6 intp platep3_3 cap_cmim w=1.34u l=1.34u
+xtrimp3_7 intp platep3_3 cap_cmim w=1.34u l=1.34u
+xtrimn3_0 intn platen3_0 cap_cmim w=1.34u l=1.34u
+xtrimn3_1 intn platen3_0 cap_cmim w=1.34u l=1.34u
+xtrimn3_2 intn platen3_1 cap_cmim w=1.34u l=1.34u
+xtrimn3_3 intn platen3_1 cap_cmim w=1.34u l=1.34u
+xtrimn3_4 intn platen3_2 cap_cmim w=1.34u l=1.34u
+xtrimn3_5 intn platen3_2 cap_cmim w=1.34u l=1.34u
+xtrimn3_6 intn platen3_3 cap_cmim w=1.34u l=1.34u
+xtrimn3_7 intn platen3_3 cap_cmim w=1.34u l=1.34u
 * BIT 4
 xtrimi4n trimb4 TRIM4 VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xtrimi4p trimb4 TRIM4 VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xtrimsp4 platep4 TRIM4 VSS VSS sg13_lv_nmos w=4.8u l=0.13u ng=32 as=0.957p ad=0.912p ps=17.86u pd=16.96u
-xtrimsn4 platen4 trimb4 VSS VSS sg13_lv_nmos w=4.8u l=0.13u ng=32 as=0.957p ad=0.912p ps=17.86u pd=16.96u
-xtrimp4_0 intp platep4 cap_cmim w=1.14u l=1.14u
-xtrimp4_1 intp platep4 cap_cmim w=1.14u l=1.14u
-xtrimp4_2 intp platep4 cap_cmim w=1.14u l=1.14u
-xtrimp4_3 intp platep4 cap_cmim w=1.14u l=1.14u
-xtrimp4_4 intp platep4 cap_cmim w=1.14u l=1.14u
-xtrimp4_5 intp platep4 cap_cmim w=1.14u l=1.14u
-xtrimp4_6 intp platep4 cap_cmim w=1.14u l=1.14u
-xtrimp4_7 intp platep4 cap_cmim w=1.14u l=1.14u
-xtrimp4_8 intp platep4 cap_cmim w=1.14u l=1.14u
-xtrimp4_9 intp platep4 cap_cmim w=1.14u l=1.14u
-xtrimp4_10 intp platep4 cap_cmim w=1.14u l=1.14u
-xtrimp4_11 intp platep4 cap_cmim w=1.14u l=1.14u
-xtrimp4_12 intp platep4 cap_cmim w=1.14u l=1.14u
-xtrimp4_13 intp platep4 cap_cmim w=1.14u l=1.14u
-xtrimp4_14 intp platep4 cap_cmim w=1.14u l=1.14u
-xtrimp4_15 intp platep4 cap_cmim w=1.14u l=1.14u
-xtrimn4_0 intn platen4 cap_cmim w=1.14u l=1.14u
-xtrimn4_1 intn platen4 cap_cmim w=1.14u l=1.14u
-xtrimn4_2 intn platen4 cap_cmim w=1.14u l=1.14u
-xtrimn4_3 intn platen4 cap_cmim w=1.14u l=1.14u
-xtrimn4_4 intn platen4 cap_cmim w=1.14u l=1.14u
-xtrimn4_5 intn platen4 cap_cmim w=1.14u l=1.14u
-xtrimn4_6 intn platen4 cap_cmim w=1.14u l=1.14u
-xtrimn4_7 intn platen4 cap_cmim w=1.14u l=1.14u
-xtrimn4_8 intn platen4 cap_cmim w=1.14u l=1.14u
-xtrimn4_9 intn platen4 cap_cmim w=1.14u l=1.14u
-xtrimn4_10 intn platen4 cap_cmim w=1.14u l=1.14u
-xtrimn4_11 intn platen4 cap_cmim w=1.14u l=1.14u
-xtrimn4_12 intn platen4 cap_cmim w=1.14u l=1.14u
-xtrimn4_13 intn platen4 cap_cmim w=1.14u l=1.14u
-xtrimn4_14 intn platen4 cap_cmim w=1.14u l=1.14u
-xtrimn4_15 intn platen4 cap_cmim w=1.14u l=1.14u
+xtrimsp4_0 platep4_0 TRIM4 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=4 as=0.159p ad=0.114p ps=3.02u pd=2.12u
+xtrimsp4_1 platep4_1 TRIM4 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=4 as=0.159p ad=0.114p ps=3.02u pd=2.12u
+xtrimsp4_2 platep4_2 TRIM4 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=4 as=0.159p ad=0.114p ps=3.02u pd=2.12u
+xtrimsp4_3 platep4_3 TRIM4 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=4 as=0.159p ad=0.114p ps=3.02u pd=2.12u
+xtrimsp4_4 platep4_4 TRIM4 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=4 as=0.159p ad=0.114p ps=3.02u pd=2.12u
+xtrimsp4_5 platep4_5 TRIM4 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=4 as=0.159p ad=0.114p ps=3.02u pd=2.12u
+xtrimsp4_6 platep4_6 TRIM4 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=4 as=0.159p ad=0.114p ps=3.02u pd=2.12u
+xtrimsp4_7 platep4_7 TRIM4 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=4 as=0.159p ad=0.114p ps=3.02u pd=2.12u
+xtrimsn4_0 platen4_0 trimb4 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=4 as=0.159p ad=0.114p ps=3.02u pd=2.12u
+xtrimsn4_1 platen4_1 trimb4 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=4 as=0.159p ad=0.114p ps=3.02u pd=2.12u
+xtrimsn4_2 platen4_2 trimb4 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=4 as=0.159p ad=0.114p ps=3.02u pd=2.12u
+xtrimsn4_3 platen4_3 trimb4 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=4 as=0.159p ad=0.114p ps=3.02u pd=2.12u
+xtrimsn4_4 platen4_4 trimb4 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=4 as=0.159p ad=0.114p ps=3.02u pd=2.12u
+xtrimsn4_5 platen4_5 trimb4 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=4 as=0.159p ad=0.114p ps=3.02u pd=2.12u
+xtrimsn4_6 platen4_6 trimb4 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=4 as=0.159p ad=0.114p ps=3.02u pd=2.12u
+xtrimsn4_7 platen4_7 trimb4 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=4 as=0.159p ad=0.114p ps=3.02u pd=2.12u
+xtrimp4_0 intp platep4_0 cap_cmim w=1.34u l=1.34u
+xtrimp4_1 intp platep4_0 cap_cmim w=1.34u l=1.34u
+xtrimp4_2 intp platep4_1 cap_cmim w=1.34u l=1.34u
+xtrimp4_3 intp platep4_1 cap_cmim w=1.34u l=1.34u
+xtrimp4_4 intp platep4_2 cap_cmim w=1.34u l=1.34u
+xtrimp4_5 intp platep4_2 cap_cmim w=1.34u l=1.34u
+xtrimp4_6 intp platep4_3 cap_cmim w=1.34u l=1.34u
+xtrimp4_7 intp platep4_3 cap_cmim w=1.34u l=1.34u
+xtrimp4_8 intp platep4_4 cap_cmim w=1.34u l=1.34u
+xtrimp4_9 intp platep4_4 cap_cmim w=1.34u l=1.34u
+xtrimp4_10 intp platep4_5 cap_cmim w=1.34u l=1.34u
+xtrimp4_11 intp platep4_5 cap_cmim w=1.34u l=1.34u
+xtrimp4_12 intp platep4_6 cap_cmim w=1.34u l=1.34u
+xtrimp4_13 intp platep4_6 cap_cmim w=1.34u l=1.34u
+xtrimp4_14 intp platep4_7 cap_cmim w=1.34u l=1.34u
+xtrimp4_15 intp platep4_7 cap_cmim w=1.34u l=1.34u
+xtrimn4_0 intn platen4_0 cap_cmim w=1.34u l=1.34u
+xtrimn4_1 intn platen4_0 cap_cmim w=1.34u l=1.34u
+xtrimn4_2 intn platen4_1 cap_cmim w=1.34u l=1.34u
+xtrimn4_3 intn platen4_1 cap_cmim w=1.34u l=1.34u
+xtrimn4_4 intn platen4_2 cap_cmim w=1.34u l=1.34u
+xtrimn4_5 intn platen4_2 cap_cmim w=1.34u l=1.34u
+xtrimn4_6 intn platen4_3 cap_cmim w=1.34u l=1.34u
+xtrimn4_7 intn platen4_3 cap_cmim w=1.34u l=1.34u
+xtrimn4_8 intn platen4_4 cap_cmim w=1.34u l=1.34u
+xtrimn4_9 intn platen4_4 cap_cmim w=1.34u l=1.34u
+xtrimn4_10 intn platen4_5 cap_cmim w=1.34u l=1.34u
+xtrimn4_11 intn platen4_5 cap_cmim w=1.34u l=1.34u
+xtrimn4_12 intn platen4_6 cap_cmim w=1.34u l=1.34u
+xtrimn4_13 intn platen4_6 cap_cmim w=1.34u l=1.34u
+xtrimn4_14 intn platen4_7 cap_cmim w=1.34u l=1.34u
+xtrimn4_15 intn platen4_7 cap_cmim w=1.34u l=1.34u
 
 * DUMMY UNIT
 * One unit held on at intn and one held off at intp cancel the half step of code 16.
 xdummysp dummyp VSS VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=2 as=0.102p ad=0.057p ps=1.96u pd=1.06u
 xdummysn dummyn VDD VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=2 as=0.102p ad=0.057p ps=1.96u pd=1.06u
-xdummyp intp dummyp cap_cmim w=1.14u l=1.14u
-xdummyn intn dummyn cap_cmim w=1.14u l=1.14u
+xdummyp intp dummyp cap_cmim w=1.34u l=1.34u
+xdummyn intn dummyn cap_cmim w=1.34u l=1.34u
 
 * STRONGARM LATCH
 xltail latchs clkd VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
@@ -167,10 +184,6 @@ xlpp latp latn VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2
 xlpn latn latp VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xprep latp clkd VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; small injection
 xpren latn clkd VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-cw_latp latp VSS 1f ; wire
-cw_latn latn VSS 1f ; wire
-cw_clkb clkb VSS 5f ; wire
-cw_clkd clkd VSS 5f ; wire
 
 * LATCH BUFFERS
 * The SR latch loads its inputs differently in each state, so two inverters keep that

@@ -121,7 +121,7 @@ class Session:
             self.command(f"tran {step_ns:g}n 1")
             self.started = True
         reached = self.vector("time")[-1] * 1e9
-        if reached < time_ns:
+        if reached < time_ns - 1e-6:
             raise SimulationError(f"{self.log.name}: the transient stopped at {reached:g} ns, before {time_ns:g} ns")
 
     def alter(self, source, volts):

@@ -1,0 +1,715 @@
+set cell juris_comparator
+set unit juris_trim_unit
+set pitch 0.5                ;# channel track pitch
+set column 3.3               ;# trim column pitch, set by the TopMetal1 spacing
+set unitsize 1.34            ;# trim unit side
+
+# TRIM UNIT
+# Magic's cap_cmim stops at 2 um, so the unit comes from the kit's KLayout PCell.
+exec klayout -zz -rd output=build/gds/$unit.gds -rd size=${unitsize}u -r layout/juris_comparator_unit.py
+drc off
+gds readonly true
+gds read build/gds/$unit.gds
+load $cell -silent
+units microns
+
+# HELPERS
+proc f {value} {format %.3f $value}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [f [expr {min($x1, $x2)}]] [f [expr {min($y1, $y2)}]] \
+        [f [expr {max($x1, $x2)}]] [f [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+proc via {layer x y1 y2 {half 0.1}} {
+    rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
+}
+
+# A riser is a Metal3 strap from a device to its track, which is Metal4.
+set risers {}
+proc riser {chan net x y1 y2} {
+    lappend ::risers [list $chan $net $x [expr {min($y1, $y2)}] [expr {max($y1, $y2)}]]
+}
+
+# TRANSISTORS
+# Every device has its top gate contacts joined, one side of its stripes strapped on Metal3
+# over the gate row and the other side under the diffusion. Stripe 0 is even. The gate
+# leaves through a stack just past the last stripe. A flipped device turns its gate down.
+proc fet {name type x0 base w l nf even odd gate {evendir up} {flip 0} {tie 0}} {
+    global gatechan basechan
+    if {$w < 0.3} {
+        set pitch [expr {$l + 0.44}]
+        set diffbot -0.285
+        set stubbot -0.245
+        set stubtop 0.045
+        set yg [expr {$l > 1 ? 0.205 : 0.235}]
+    } else {
+        set pitch [expr {$l + 0.38}]
+        set diffbot [expr {-0.095 - $w / 2.0}]
+        set stubbot [expr {$diffbot + 0.03}]
+        set stubtop [expr {-0.095 + $w / 2.0 - 0.03}]
+        set yg [expr {-0.095 + $w / 2.0 + 0.22}]
+    }
+    set s [expr {$flip ? -1 : 1}]
+    set ox [expr {$x0 + $nf * $pitch / 2.0}]
+    set oy [expr {$base - $s * $diffbot}]
+
+    box values 0 0 0 0
+    magic::gencell sg13g2::$type $name w $w l $l nf $nf guard 0 topc 1 botc 0 \
+        viagate 0 conn_gates 1
+    set def [instance list celldef $name]
+    delete
+    # The generator runs a long narrow gate's contact over both stripes, closer than M1.b
+    # allows, so the contact is cut back to 0.6 um in the middle.
+    if {$l >= 1 && $w < 0.3} {
+        load $def -silent
+        box values [f [expr {0.05 - $l / 2.0}]] [f [expr {$yg - 0.08}]] [f [expr {$l / 2.0 - 0.05}]] [f [expr {$yg + 0.08}]]
+        erase pc
+        paint poly
+        box values [f [expr {-0.4 - $l / 2.0}]] [f [expr {$yg - 0.08}]] [f [expr {$l / 2.0 + 0.4}]] [f [expr {$yg + 0.08}]]
+        erase metal1
+        box values -0.3 [f [expr {$yg - 0.08}]] 0.3 [f [expr {$yg + 0.08}]]
+        paint pc
+        load $::cell -silent
+    }
+    # Wide stripes keep Metal2 only at the end that is strapped, to cut drain to source coupling
+    if {$w >= 4} {
+        load $def -silent
+        for {set i 0} {$i <= $nf} {incr i} {
+            set x [expr {($i - $nf / 2.0) * $pitch}]
+            if {($i % 2 == 0) == ($evendir eq "up")} {
+                set cut [list [expr {$stubbot - 0.05}] [expr {$stubtop - 0.5}]]
+                set keep [list [expr {$stubbot + 0.04}] [expr {$stubtop - 0.5}]]
+            } else {
+                set cut [list [expr {$stubbot + 0.5}] [expr {$stubtop + 0.05}]]
+                set keep [list [expr {$stubbot + 0.5}] [expr {$stubtop - 0.04}]]
+            }
+            box values [f [expr {$x - 0.1}]] [f [lindex $cut 0]] [f [expr {$x + 0.1}]] [f [lindex $cut 1]]
+            erase via1
+            erase metal2
+            box values [f [expr {$x - 0.1}]] [f [lindex $keep 0]] [f [expr {$x + 0.1}]] [f [lindex $keep 1]]
+            paint metal1
+        }
+        load $::cell -silent
+    }
+    if {$flip} {
+        getcell $def v child 0 0 parent [f $ox]um [f $oy]um
+    } else {
+        getcell $def child 0 0 parent [f $ox]um [f $oy]um
+    }
+
+    set top1 [expr {$oy + $s * ($yg + 0.3)}]
+    set top2 [expr {$oy + $s * ($yg + 0.5)}]
+    set bot1 [expr {$oy + $s * ($diffbot - 0.45)}]
+    set bot2 [expr {$oy + $s * ($diffbot - 0.65)}]
+    set xlast [expr {$x0 + $nf * $pitch}]
+    set xr [expr {$xlast + 0.5}]
+
+    # A long gate takes its stack on its own contact, clear of both stripes
+    if {$l >= 1} { set xr [expr {$x0 + $pitch / 2.0}] }
+
+    # STRIPES
+    set upx {}
+    set downx {}
+    for {set i 0} {$i <= $nf} {incr i} {
+        set x [expr {$x0 + $i * $pitch}]
+        if {$w < 0.45} {
+            rect metal1 [expr {$x - 0.1}] [expr {$oy + $s * ($stubbot - 0.2)}] [expr {$x + 0.1}] [expr {$oy + $s * ($stubbot + 0.1)}]
+        }
+        set dir [expr {$i % 2 == 0 ? $evendir : ($evendir eq "up" ? "down" : "up")}]
+        if {$dir eq "up"} {
+            rect metal2 [expr {$x - 0.1}] [expr {$oy + $s * ($stubtop - 0.1)}] \
+                [expr {$x + 0.1}] [expr {$oy + $s * ($yg + 0.55)}]
+            via via2 $x $top1 $top2
+            lappend upx $x
+        } else {
+            rect metal2 [expr {$x - 0.1}] [expr {$oy + $s * ($diffbot - 0.7)}] \
+                [expr {$x + 0.1}] [expr {$oy + $s * ($stubbot + 0.1)}]
+            via via2 $x $bot1 $bot2
+            lappend downx $x
+        }
+    }
+    set upnet [expr {$evendir eq "up" ? $even : $odd}]
+    set downnet [expr {$evendir eq "up" ? $odd : $even}]
+    set upend [expr {$tie ? $xr : [lindex $upx end]}]
+    set downend [expr {$tie ? $xr : [lindex $downx end]}]
+    rect metal3 [expr {[lindex $upx 0] - 0.15}] $top1 [expr {$upend + 0.15}] $top2
+    rect metal3 [expr {[lindex $downx 0] - 0.15}] $bot1 [expr {$downend + 0.15}] $bot2
+
+    # GATE
+    set xg [expr {$nf == 1 ? $x0 + $pitch / 2.0 : $xlast}]
+    if {$l < 1} {
+        rect metal1 $xg [expr {$oy + $s * ($yg - 0.08)}] [expr {$xr + 0.15}] [expr {$oy + $s * ($yg + 0.11)}]
+    }
+    set g1 [expr {$oy + $s * ($yg - 0.1)}]
+    set g2 [expr {$oy + $s * ($yg + 0.1)}]
+    rect metal1 [expr {$xr - 0.15}] [expr {$oy + $s * ($yg - 0.13)}] [expr {$xr + 0.15}] [expr {$oy + $s * ($yg + 0.13)}]
+    via via1 $xr $g1 $g2
+    rect metal2 [expr {$xr - 0.15}] [expr {$oy + $s * ($yg - 0.25)}] [expr {$xr + 0.15}] [expr {$oy + $s * ($yg + 0.25)}]
+    via via2 $xr $g1 $g2
+
+    if {$tie} {
+        rect metal3 [expr {$xr - 0.1}] $bot2 [expr {$xr + 0.1}] $top2
+        riser $basechan $even $xr $bot1 $bot2
+    } else {
+        riser $gatechan $gate $xr $g1 $g2
+        riser $gatechan $upnet [lindex $upx 0] $top1 $top2
+        if {$basechan ne "-"} { riser $basechan $downnet [lindex $downx 0] $bot1 $bot2 }
+    }
+    return [expr {$xlast + 1.5}]
+}
+
+# Row of devices from a cursor. Each item: name type w l nf even odd gate evendir tie.
+proc row {items x base flip} {
+    foreach item $items {
+        lassign $item name type w l nf even odd gate evendir tie
+        if {$name eq "gap"} {
+            set x [expr {$x + $type}]
+            continue
+        }
+        if {$evendir eq ""} { set evendir up }
+        if {$tie eq ""} { set tie 0 }
+        set ::placed($name) $x
+        set x [fet $name $type $x $base $w $l $nf $even $odd $gate $evendir $flip $tie]
+    }
+    return $x
+}
+
+proc rowwidth {items} {
+    set x 0
+    foreach item $items {
+        lassign $item name type w l nf
+        if {$name eq "gap"} {
+            set x [expr {$x + $type}]
+            continue
+        }
+        set pitch [expr {$w < 0.3 ? $l + 0.44 : $l + 0.38}]
+        set x [expr {$x + $nf * $pitch + 1.5}]
+    }
+    return $x
+}
+
+# Substrate or well tap strip, strapped on Metal1 with stacks at the given places.
+proc tap {kind x1 x2 y1 net chan places} {
+    if {$kind eq "p"} {
+        rect psd [expr {$x1 - 0.1}] [expr {$y1 - 0.1}] [expr {$x2 + 0.1}] [expr {$y1 + 0.4}]
+        rect psc $x1 $y1 $x2 [expr {$y1 + 0.3}]
+    } else {
+        rect nsd [expr {$x1 - 0.1}] [expr {$y1 - 0.1}] [expr {$x2 + 0.1}] [expr {$y1 + 0.4}]
+        rect nsc $x1 $y1 $x2 [expr {$y1 + 0.3}]
+    }
+    set v1 [expr {$y1 + 0.05}]
+    set v2 [expr {$y1 + 0.25}]
+    foreach x $places {
+        via via1 $x $v1 $v2
+        rect metal2 [expr {$x - 0.15}] [expr {$v1 - 0.15}] [expr {$x + 0.15}] [expr {$v2 + 0.15}]
+        via via2 $x $v1 $v2
+        riser $chan $net $x $v1 $v2
+    }
+}
+
+# CHANNELS
+# Tracks are Metal4, one net each. A name after a colon is a second track of that net.
+proc channel {name base nets} {
+    set ::chanbase($name) $base
+    set ::channets($name) $nets
+}
+
+proc track {chan net {near ""}} {
+    set best ""
+    set k 0
+    foreach name $::channets($chan) {
+        if {$name eq $net || ([string first : $net] < 0 && [lindex [split $name :] 0] eq $net)} {
+            set y [expr {$::chanbase($chan) + $k * $::pitch}]
+            if {$best eq "" || ($near ne "" && abs($y - $near) < abs($best - $near))} {
+                set best $y
+                set ::lasttrack $name
+            }
+        }
+        incr k
+    }
+    if {$best eq ""} { error "no track for $net in $chan" }
+    return $best
+}
+
+proc reach {chan name x} {
+    lappend ::reach($chan,$name) $x
+}
+
+# Metal5 spine joining the tracks of one net in several channels.
+proc spine {net x chans {ylow ""} {yhigh ""}} {
+    set ys {}
+    foreach chan $chans {
+        lassign [split $chan :] chan alias
+        set name [expr {$alias eq "" ? $net : "$net:$alias"}]
+        set k [lsearch -exact $::channets($chan) $name]
+        set y [expr {$::chanbase($chan) + $k * $::pitch}]
+        via via4 $x $y [expr {$y + 0.2}]
+        reach $chan $name $x
+        lappend ys $y
+    }
+    set y1 [expr {[tcl::mathfunc::min {*}$ys] - 0.05}]
+    set y2 [expr {[tcl::mathfunc::max {*}$ys] + 0.25}]
+    if {$ylow ne ""} { set y1 [expr {min($y1, $ylow)}] }
+    if {$yhigh ne ""} { set y2 [expr {max($y2, $yhigh)}] }
+    via metal5 $x $y1 $y2
+    lappend ::spines [list $net $x $y1 $y2]
+}
+
+# TopMetal2 strap dropping onto a track
+proc drop {net x chan} {
+    set y [track $chan $net]
+    via via4 $x $y [expr {$y + 0.2}]
+    rect via6 [expr {$x - 1.0}] [expr {$y - 0.9}] [expr {$x + 1.0}] [expr {$y + 1.1}]
+    rect metal5 [expr {$x - 0.82}] [expr {$y - 0.72}] [expr {$x + 0.82}] [expr {$y + 0.92}]
+    rect via5 [expr {$x - 0.31}] [expr {$y - 0.21}] [expr {$x + 0.31}] [expr {$y + 0.41}]
+    reach $chan $net $x
+}
+
+proc route {} {
+    set segments {}
+    foreach r $::risers {
+        lassign $r chan net x y1 y2
+        set yt [track $chan $net [expr {($y1 + $y2) / 2.0}]]
+        set name $::lasttrack
+        set lo [expr {min($y1 - 0.05, $yt - 0.05)}]
+        set hi [expr {max($y2 + 0.05, $yt + 0.25)}]
+        via metal3 $x $lo $hi
+        via via3 $x $yt [expr {$yt + 0.2}]
+        reach $chan $name $x
+        lappend segments [list $chan [lindex [split $net :] 0] $x $lo $hi]
+    }
+    foreach key [array names ::reach] {
+        lassign [split $key ,] chan name
+        set k [lsearch -exact $::channets($chan) $name]
+        set y [expr {$::chanbase($chan) + $k * $::pitch}]
+        set xs $::reach($key)
+        set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.15}]
+        set x2 [expr {max([tcl::mathfunc::max {*}$xs] + 0.15, $x1 + 0.8)}]
+        rect metal4 $x1 $y $x2 [expr {$y + 0.2}]
+        set ::trackx($chan,$name) $x1
+    }
+
+    # Spines of different nets closer than Metal5 spacing
+    set n [llength $::spines]
+    for {set i 0} {$i < $n} {incr i} {
+        lassign [lindex $::spines $i] n1 x1 a1 b1
+        for {set j [expr {$i + 1}]} {$j < $n} {incr j} {
+            lassign [lindex $::spines $j] n2 x2 a2 b2
+            if {$n1 ne $n2 && abs($x1 - $x2) < 0.41 && $a1 < $b2 + 0.21 && $a2 < $b1 + 0.21} {
+                puts "CONFLICT spine $n1 $n2 at [f $x1]"
+            }
+        }
+    }
+
+    # Straps of different nets closer than Metal3 spacing
+    set n [llength $segments]
+    for {set i 0} {$i < $n} {incr i} {
+        lassign [lindex $segments $i] c1 n1 x1 a1 b1
+        for {set j [expr {$i + 1}]} {$j < $n} {incr j} {
+            lassign [lindex $segments $j] c2 n2 x2 a2 b2
+            if {$n1 eq $n2 || abs($x1 - $x2) >= 0.41} continue
+            if {$a1 < $b2 + 0.21 && $a2 < $b1 + 0.21} {
+                puts "CONFLICT $c1 $n1 $n2 at [f $x1] [f $x2] y [f $a1]-[f $b1] [f $a2]-[f $b2]"
+            }
+        }
+    }
+}
+
+# FLOORPLAN
+set ybase(switch) 9.6
+channel ch1 12.0 {VSS VDD TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 trimb0 trimb1 trimb2 trimb3 trimb4
+    tailon1 midp midn stackp stackn readya readyb vref VSS:2}
+set ybase(nlogic) 23.8
+# Nets that both logic rows use get a track on each side, joined by a spine, so the
+# straps from the two rows never cross.
+set shared {TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 trimb0 trimb1 trimb2 trimb3 trimb4 CLKC clkb clkd
+    reset tailon setp setn latp latn decp decn OUTP OUTN RDY}
+# The latch nets sit nearest their own row on either side, each between two static tracks.
+channel ch2 29.2 {VSS:3 intp VSS:4 intn VSS:5 latp TRIM0 latn TRIM1 clkd TRIM2 setp TRIM3 setn
+    TRIM4 latchs trimb0 reset trimb1 decp trimb2 decn trimb3 OUTP trimb4 OUTN loop RDY pbias
+    CLKC vref clkb tailon2 tailon VSS tailon:2 clkb:2 trimb4:2 CLKC:2 trimb3:2 RDY:2 trimb2:2
+    OUTN:2 trimb1:2 OUTP:2 trimb0:2 decn:2 TRIM4:2 decp:2 TRIM3:2 reset:2 TRIM2:2 setn:2
+    clkd:2 setp:2 TRIM1:2 latn:2 TRIM0:2 latp:2}
+set ybase(plogic) 64.7
+channel ch3 67.1 {VDD spare srcp srcn VDD:2}
+set ybase(analog) 71.2
+channel ch4 82.6 {tailp tailn tailon INP INN VSS:3 intp VSS:4 intn VSS:5 loop pbias VDD vref VSS srcp srcn}
+set ybase(resistor) 92.3
+
+# TRIM ARRAY
+# Columns alternate intp (even) and intn (odd) and mirror about the centre line, each
+# column holding two units of one bit with a switch and plate of its own. The outer columns
+# hold bit 0 over the dummy unit.
+set bits {mixed 4 3 4 4 2 4 3 4 1 4 3 4 2 3 4}
+# The two units of a column are 2.8 um apart, which keeps the upper unit's TopMetal1
+# clear of the intn bus by the TopMetal1 spacing.
+set unitspace 2.8
+proc columnx {i} { expr {($i - 15.5) * $::column} }
+
+set gatechan ch1
+set basechan -
+for {set i 0} {$i < 32} {incr i} {
+    set x [columnx $i]
+    set bit [lindex $bits [expr {$i < 16 ? $i : 31 - $i}]]
+    set side [expr {$i % 2 == 0 ? "p" : "n"}]
+    set node [expr {$side eq "p" ? "intp" : "intn"}]
+    set half [expr {$unitsize / 2.0}]
+    set top [expr {$unitspace + $unitsize + 0.6}]
+    foreach j {0 1} {
+        getcell $unit child 0 0 parent [f [expr {$x - $half}]]um [f [expr {$j * $unitspace}]]um
+    }
+    if {$bit eq "mixed"} {
+        set bit 0
+        set nf 2
+        rect metal5 [expr {$x - $half - 0.6}] [expr {$unitspace - 0.6}] [expr {$x + $half + 0.6}] $top
+        rect metal5 [expr {$x - $half - 0.6}] -0.6 [expr {$x + $half + 0.6}] [expr {$unitsize + 0.6}]
+    } else {
+        set nf 4
+        rect metal5 [expr {$x - $half - 0.6}] -0.6 [expr {$x + $half + 0.6}] $top
+    }
+    set gate [expr {$side eq "p" ? "TRIM$bit" : "trimb$bit"}]
+    set plate plate$side$bit
+    if {$bit >= 2} {
+        set plate ${plate}_[expr {[incr columns($side$bit)] - 1}]
+    }
+    set x0 [expr {$x - $nf * 0.285}]
+    fet xtrims$side${bit}_$i sg13_lv_nmos $x0 $ybase(switch) 0.15 0.13 $nf $plate VSS $gate down
+    set tapx($i) [expr {$x0 + 0.57}]
+    set platex [expr {$x0 + 1.14}]
+    set y [expr {$ybase(switch) - 0.65}]
+    via via3 $platex $y [expr {$y + 0.2}]
+    rect metal4 [expr {$platex - 0.15}] [expr {$y - 0.15}] [expr {$platex + 0.15}] [expr {$y + 0.35}]
+    via via4 $platex $y [expr {$y + 0.2}]
+    rect metal5 [expr {$platex - 0.3}] [expr {$top - 0.01}] [expr {$platex + 0.3}] [expr {$y + 0.25}]
+
+    # Top plates: intp columns reach down to their bus, intn columns up to theirs
+    if {$side eq "p"} {
+        rect metal6 [expr {$x - 0.82}] -3.7 [expr {$x + 0.82}] 4.3
+    } else {
+        rect metal6 [expr {$x - 0.82}] -0.36 [expr {$x + 0.82}] 7.7
+    }
+}
+
+# Dummy units: switches outside the array, plates brought out sideways on Metal5
+foreach {name side x0 platex gate} {
+    xdummysp p -55.02 -53.88 VSS
+    xdummysn n 53.88 53.88 VDD
+} {
+    fet $name sg13_lv_nmos $x0 $ybase(switch) 0.15 0.13 2 dummy$side VSS $gate down
+    set y [expr {$ybase(switch) - 0.65}]
+    via via3 $platex $y [expr {$y + 0.2}]
+    rect metal4 [expr {$platex - 0.15}] [expr {$y - 0.15}] [expr {$platex + 0.15}] [expr {$y + 0.35}]
+    via via4 $platex $y [expr {$y + 0.2}]
+    rect metal5 [expr {$platex - 0.15}] 0 [expr {$platex + 0.15}] [expr {$y + 0.25}]
+    set tapx($name) [expr {$x0 + 0.57}]
+}
+rect metal5 -54.03 0 -52.0 0.6
+rect metal5 52.0 0 54.03 0.6
+tap p -55.6 55.6 [expr {$ybase(switch) + 1.6}] VSS ch1 [lmap key [array names tapx] {set tapx($key)}]
+
+# Fixed capacitors and top-plate buses
+foreach {name x} {xfixp -58.5 xfixn 58.5} {
+    box values 0 0 0 0
+    magic::gencell sg13g2::cap_cmim $name w 2.8 l 2.8
+    set def [instance list celldef $name]
+    delete
+    getcell $def child 0 0 parent [f $x]um 1.5um
+}
+rect metal6 -59.5 -3.7 -57.5 2.5
+rect metal6 -59.5 -3.7 48.67 -2.05
+rect metal6 57.5 0.5 59.5 7.7
+rect metal6 -48.99 6.0 59.5 7.7
+
+# NMOS LOGIC AND LATCH
+set n sg13_lv_nmos
+set p sg13_lv_pmos
+set nleft {}
+foreach bit {4 3 2 1 0} {
+    lappend nleft [list xtrimi${bit}n $n 0.3 0.13 1 trimb$bit VSS TRIM$bit]
+}
+lappend nleft \
+    [list xclk1n $n 1 0.13 1 clkb VSS CLKC] \
+    [list xclk2n $n 2 0.13 1 clkd VSS clkb] \
+    [list xclk3n $n 0.5 0.13 1 reset VSS clkd] \
+    [list xtonn1 $n 3 0.13 1 tailon tailon1 CLKC] \
+    [list xtonn2 $n 3 0.13 1 tailon2 tailon1 setp] \
+    [list xtonn3 $n 3 0.13 1 tailon2 VSS setn] \
+    [list xb1 $n 2 1 1 loop VSS vref] \
+    [list xb2 $n 2 0.5 1 pbias vref loop] \
+    [list xrdyn1 $n 0.5 0.13 1 RDY readya setp] \
+    [list xrdyn2 $n 0.5 0.13 1 readya VSS setn down] \
+    [list xsrpn1 $n 1 0.13 1 OUTP stackp setp] \
+    [list xsrpn2 $n 1 0.13 1 stackp VSS OUTN down] \
+    [list xbuf2pn $n 0.5 0.13 1 setp VSS decp] \
+    [list xbuf1pn $n 0.3 0.13 1 decp VSS latp] \
+    [list xresetp $n 1 0.13 1 intp VSS reset]
+
+# Cross-coupled and input pairs as ABBA halves between dummies
+set ncentre [list \
+    [list xldummy1 $n 1 0.13 1 VSS VSS VSS up 1] \
+    [list xlnp_a $n 1 0.13 1 midp latp latn down] \
+    [list xlnn_a $n 1 0.13 1 midn latn latp down] \
+    [list xlnn_b $n 1 0.13 1 midn latn latp down] \
+    [list xlnp_b $n 1 0.13 1 midp latp latn down] \
+    [list xldummy2 $n 1 0.13 1 VSS VSS VSS up 1] \
+    [list xldummy3 $n 2 0.13 1 VSS VSS VSS up 1] \
+    [list xlinp_a $n 2 0.13 1 midp latchs intp down] \
+    [list xlinn_a $n 2 0.13 1 midn latchs intn down] \
+    [list xlinn_b $n 2 0.13 1 midn latchs intn down] \
+    [list xlinp_b $n 2 0.13 1 midp latchs intp down] \
+    [list xldummy4 $n 2 0.13 1 VSS VSS VSS up 1]]
+set nright [list \
+    [list xresetn $n 1 0.13 1 intn VSS reset] \
+    [list xbuf1nn $n 0.3 0.13 1 decn VSS latn] \
+    [list xbuf2nn $n 0.5 0.13 1 setn VSS decn] \
+    [list xsrnn1 $n 1 0.13 1 OUTN stackn setn] \
+    [list xsrnn2 $n 1 0.13 1 stackn VSS OUTP down] \
+    [list xrdyn3 $n 0.5 0.13 1 RDY readyb setn] \
+    [list xrdyn4 $n 0.5 0.13 1 readyb VSS setp down] \
+    [list xltail $n 4 0.13 2 VSS latchs clkd down]]
+
+set gatechan ch2
+set basechan ch1
+set x [expr {-[rowwidth $nleft] - [rowwidth $ncentre] / 2.0}]
+set nstart $x
+set first [llength $risers]
+set x [row [concat $nleft $ncentre $nright] $x $ybase(nlogic) 0]
+set nend $x
+set places {}
+foreach r [lrange $risers $first end] {
+    lassign $r chan net rx
+    if {$chan eq "ch1" && $net eq "VSS"} { lappend places $rx }
+}
+tap p [expr {$nstart - 0.5}] [expr {$nend - 0.5}] [expr {$ybase(nlogic) - 1.5}] VSS ch1 $places
+
+# PMOS LOGIC AND LATCH
+set pleft {}
+foreach bit {4 3 2 1 0} {
+    lappend pleft [list xtrimi${bit}p $p 0.6 0.13 1 trimb$bit VDD TRIM$bit]
+}
+lappend pleft \
+    [list xclk1p $p 2 0.13 1 clkb VDD CLKC] \
+    [list xclk2p $p 4 0.13 1 clkd VDD clkb] \
+    [list xclk3p $p 1 0.13 1 reset VDD clkd] \
+    [list xtonp1 $p 1 0.13 1 tailon VDD CLKC] \
+    [list xtonp2 $p 1 0.13 1 tailon VDD setp] \
+    [list xtonp3 $p 1 0.13 1 tailon VDD setn] \
+    [list xrdyp1 $p 0.6 0.13 1 RDY VDD setp] \
+    [list xsrpp1 $p 0.6 0.13 1 OUTP VDD setp] \
+    [list xsrpp2 $p 0.6 0.13 1 OUTP VDD OUTN] \
+    [list xbuf2pp $p 1 0.13 1 setp VDD decp] \
+    [list xbuf1pp $p 0.6 0.13 1 decp VDD latp]
+set pcentre [list \
+    [list xlpdummy1 $p 0.5 0.13 1 VDD VDD VDD up 1] \
+    [list xlpp_a $p 0.5 0.13 1 latp VDD latn] \
+    [list xlpn_a $p 0.5 0.13 1 latn VDD latp] \
+    [list xlpn_b $p 0.5 0.13 1 latn VDD latp] \
+    [list xlpp_b $p 0.5 0.13 1 latp VDD latn] \
+    [list xlpdummy2 $p 0.5 0.13 1 VDD VDD VDD up 1]]
+set pright [list \
+    [list xprep $p 0.3 0.13 1 latp VDD clkd] \
+    [list xpren $p 0.3 0.13 1 latn VDD clkd] \
+    [list xbuf1np $p 0.6 0.13 1 decn VDD latn] \
+    [list xbuf2np $p 1 0.13 1 setn VDD decn] \
+    [list xsrnp1 $p 0.6 0.13 1 OUTN VDD setn] \
+    [list xsrnp2 $p 0.6 0.13 1 OUTN VDD OUTP] \
+    [list xrdyp2 $p 0.6 0.13 1 RDY VDD setn]]
+
+set gatechan ch2
+set basechan ch3
+set x [expr {-[rowwidth $pleft] - [rowwidth $pcentre] / 2.0}]
+set pstart $x
+set first [llength $risers]
+set x [row [concat $pleft $pcentre $pright] $x $ybase(plogic) 1]
+set pend $x
+for {set k $first} {$k < [llength $risers]} {incr k} {
+    lassign [lindex $risers $k] chan net
+    if {$chan eq "ch2" && [lsearch -exact $shared $net] >= 0} {
+        lset risers $k 1 $net:2
+    }
+}
+set places {}
+foreach r [lrange $risers $first end] {
+    lassign $r chan net rx
+    if {$chan eq "ch3" && $net eq "VDD"} { lappend places $rx }
+}
+rect nwell [expr {$pstart - 1.2}] [expr {$ybase(plogic) - 5.6}] [expr {$pend + 0.2}] [expr {$ybase(plogic) + 1.9}]
+tap n [expr {$pstart - 0.5}] [expr {$pend - 0.5}] [expr {$ybase(plogic) + 1.2}] VDD ch3 $places
+
+# ANALOG PMOS
+# Tails and switches in VDD wells at the ends, the input pair as ABBA in wells tied to
+# their own sources, one dummy finger at each end of every well.
+set groups [list \
+    VDD [list \
+        [list xb3 $p 10 0.5 1 pbias VDD pbias] \
+        [list xtailp $p 10 0.5 12 VDD tailp pbias down] \
+        [list xswp $p 5 0.13 6 tailp srcp tailon]] \
+    srcp [list \
+        [list xpdummy1 $p 8 0.15 1 srcp srcp srcp up 1] \
+        [list xinp_a $p 8 0.15 8 srcp intn INP down] \
+        [list xpdummy2 $p 8 0.15 1 srcp srcp srcp up 1]] \
+    srcn [list \
+        [list xndummy1 $p 8 0.15 1 srcn srcn srcn up 1] \
+        [list xinn $p 8 0.15 16 srcn intp INN down] \
+        [list xndummy2 $p 8 0.15 1 srcn srcn srcn up 1]] \
+    srcp [list \
+        [list xpdummy3 $p 8 0.15 1 srcp srcp srcp up 1] \
+        [list xinp_b $p 8 0.15 8 srcp intn INP down] \
+        [list xpdummy4 $p 8 0.15 1 srcp srcp srcp up 1]] \
+    VDD [list \
+        [list xswn $p 5 0.13 6 tailn srcn tailon] \
+        [list xtailn $p 10 0.5 12 VDD tailn pbias down] \
+        [list xb4 $p 10 0.5 1 loop VDD pbias] \
+        [list xstart $p 0.15 10 1 loop VDD VSS] \
+        [list xsupply $p 0.15 6 1 vref VDD VSS]]]
+set gap 2.5
+set x [expr {-[rowwidth [lindex $groups 1]] - [rowwidth [lindex $groups 3]] - [rowwidth [lindex $groups 5]] / 2.0 - 2 * $gap}]
+set gatechan ch4
+set basechan ch3
+set y $ybase(analog)
+foreach {well items} $groups {
+    set first [llength $risers]
+    set start $x
+    set x [row $items $x $y 0]
+    set places {}
+    foreach r [lrange $risers $first end] {
+        lassign $r chan net rx
+        if {$chan eq "ch3" && $net eq $well} { lappend places $rx }
+    }
+    rect nwell [expr {$start - 1.2}] [expr {$y - 1.9}] [expr {$x - 0.3}] [expr {$y + 10.9}]
+    tap n [expr {$start - 0.5}] [expr {$x - 0.75}] [expr {$y - 1.5}] $well ch3 $places
+    set x [expr {$x + $gap}]
+}
+
+# RESISTORS
+# The bias resistor is six 20 um bars in series, joined on Metal2 at alternate ends.
+proc resistor {name x centre w l} {
+    box values 0 0 0 0
+    magic::gencell sg13g2::rppd $name w $w l $l guard 0 bar 0
+    set def [instance list celldef $name]
+    delete
+    getcell $def child 0 0 parent [f $x]um [f $centre]um
+    return [list [expr {$centre - $l / 2.0 - 0.24}] [expr {$centre + $l / 2.0 + 0.24}]]
+}
+
+set centre [expr {$ybase(resistor) + 10.5}]
+set gatechan -
+set basechan ch4
+for {set k 0} {$k < 6} {incr k} {
+    set barx($k) [expr {-20.0 + 1.2 * $k}]
+    lassign [resistor xrb_$k $barx($k) $centre 0.5 20] bottom top
+}
+for {set k 0} {$k < 6} {incr k} {
+    foreach y [list $bottom $top] {
+        rect metal2 [expr {$barx($k) - 0.2}] [expr {$y - 0.2}] [expr {$barx($k) + 0.2}] [expr {$y + 0.2}]
+    }
+}
+foreach {a b y} [list 0 1 $top 1 2 $bottom 2 3 $top 3 4 $bottom 4 5 $top] {
+    rect metal2 [expr {$barx($a) - 0.18}] [expr {$y - 0.18}] [expr {$barx($b) + 0.18}] [expr {$y + 0.18}]
+}
+foreach {k net} {0 vref 5 VSS} {
+    via via2 $barx($k) [expr {$bottom - 0.1}] [expr {$bottom + 0.1}]
+    riser ch4 $net $barx($k) [expr {$bottom - 0.1}] [expr {$bottom + 0.1}]
+}
+
+set dx -0.7
+lassign [resistor xrdeg $dx [expr {$ybase(resistor) + 3.0}] 1 4.6] bottom top
+via via2 $dx [expr {$bottom - 0.1}] [expr {$bottom + 0.1}]
+riser ch4 srcp $dx [expr {$bottom - 0.1}] [expr {$bottom + 0.1}]
+rect metal2 [expr {$dx - 0.2}] [expr {$top - 0.2}] [expr {$dx + 1.6}] [expr {$top + 0.2}]
+rect metal2 [expr {$dx + 1.2}] [expr {$top - 0.2}] [expr {$dx + 1.6}] [expr {$top + 0.6}]
+via via2 [expr {$dx + 1.4}] [expr {$top + 0.2}] [expr {$top + 0.4}]
+riser ch4 srcn [expr {$dx + 1.4}] [expr {$top + 0.2}] [expr {$top + 0.4}]
+
+# TAIL GATE DECOUPLING
+set cx 36.0
+set cy [expr {$ybase(resistor) + 10.0}]
+box values 0 0 0 0
+magic::gencell sg13g2::cap_cmim xcbias w 16 l 16
+set def [instance list celldef xcbias]
+delete
+getcell $def child 0 0 parent [f $cx]um [f $cy]um
+rect metal6 [expr {$cx - 12.3}] [expr {$cy - 1.0}] [expr {$cx - 7.0}] [expr {$cy + 1.0}]
+rect metal5 [expr {$cx - 12.0}] [expr {$cy - 0.52}] [expr {$cx - 10.96}] [expr {$cy + 0.52}]
+rect via5 [expr {$cx - 11.79}] [expr {$cy - 0.31}] [expr {$cx - 11.17}] [expr {$cy + 0.31}]
+spine pbias [expr {$cx - 11.48}] ch4 "" $cy
+spine VDD $cx ch4 "" [expr {$cy - 8.0}]
+
+# SPINES
+spine VSS -58.5 {ch1 ch1:2 ch2 ch4} 1.5
+spine VSS 58.5 {ch1 ch1:2 ch2 ch4} 1.5
+spine VDD -59.4 {ch1 ch3 ch3:2 ch4}
+set x -60.0
+foreach net {TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 trimb4 trimb3 trimb2 trimb1 trimb0} {
+    spine $net $x {ch1 ch2 ch2:2}
+    set x [expr {$x - 0.6}]
+}
+spine vref -66.0 {ch1 ch2 ch4}
+spine loop -66.6 {ch2 ch4}
+spine pbias -67.2 {ch2 ch4}
+spine tailon -67.8 {ch2 ch4}
+spine srcp -1.6 {ch3 ch4}
+spine srcn 1.6 {ch3 ch4}
+# Shared logic nets: each spine sits over the middle of its straps, 2 um from the next,
+# since closer spines coupled the latch and output nets by up to 14 fF
+set taken {}
+foreach net [lrange $shared 10 end] {
+    set xs {}
+    foreach r $risers {
+        lassign $r chan name rx
+        if {$chan eq "ch2" && [lindex [split $name :] 0] eq $net} { lappend xs $rx }
+    }
+    set x [f [expr {round(([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 4.0) * 2.0}]]
+    while {[lsearch -exact $taken $x] >= 0 || abs(abs($x) - 3.0) < 1.35 || abs($x) < 0.5} {
+        set x [f [expr {$x + 2.0}]]
+    }
+    lappend taken $x
+    spine $net $x {ch2 ch2:2}
+}
+# Integrating nodes rise from their buses on TopMetal2 either side of the centre line
+set y [expr {[track ch4 intn] + 1.2}]
+rect metal6 -4.0 -4.2 -2.0 -2.05
+rect via6 -4.0 -4.2 -2.0 -2.2
+rect metal6 0.83 6.0 5.77 8.0
+rect via6 2.0 6.0 4.0 8.0
+rect metal7 -4.0 -4.2 -2.0 $y
+rect metal7 2.0 6.0 4.0 $y
+foreach chan {ch2 ch4} {
+    drop intp -3.0 $chan
+    drop intn 3.0 $chan
+    spine VSS 0.0 [list $chan $chan:3 $chan:4 $chan:5]
+    foreach alias {3 4 5} {
+        reach $chan VSS:$alias -14.0
+        reach $chan VSS:$alias 14.0
+    }
+}
+
+# Shields run the width of the logic rows, because a trim track that stopped at its
+# inverter left latp, latn and clkd side by side over the latch.
+foreach net {TRIM0 TRIM1 TRIM2} {
+    reach ch2 $net $nend
+    reach ch2 $net:2 $pend
+}
+
+route
+
+# PORTS
+set index 1
+foreach {port chan} {INP ch4 INN ch4 CLKC ch2 TRIM4 ch1 TRIM3 ch1 TRIM2 ch1 TRIM1 ch1 TRIM0 ch1
+        OUTP ch2 OUTN ch2 RDY ch2 VDD ch3 VSS ch1} {
+    set y [track $chan $port]
+    set x $trackx($chan,$port)
+    box values [f [expr {$x + 0.05}]] [f [expr {$y + 0.05}]] [f [expr {$x + 0.15}]] [f [expr {$y + 0.15}]]
+    label $port c metal4
+    port make $index
+    incr index
+}
+
+# WRITE
+select top cell
+puts "$cell outline [box values]"
+gds write build/gds/$cell.gds
+exec klayout -zz -rd mode=extblock -rd gds=build/gds/$cell.gds -r layout/juris_comparator_unit.py
+quit -noprompt
