@@ -6,6 +6,7 @@ COSIM := benches/cosim/juris_sar_cosim.sv
 
 .PHONY: all setup logic layout core-png test convert signoff crossings clean
 
+JOBS ?= 4
 DRAWN := juris_phase juris_frontend juris_comparator
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
@@ -55,7 +56,7 @@ signoff: $(PYTHON) logic layout
 # Outside CI: each block's shortest bench at the crossings of signoff's corners. The table
 # is written whatever the verdict, and the verdict is kept.
 crossings: $(PYTHON) logic layout
-	signoff run crossings/juris_crossings.toml --only spec -j 4; status=$$?; \
+	signoff run crossings/juris_crossings.toml --only spec -j $(JOBS); status=$$?; \
 	$(PYTHON) -m juris.crossings && exit $$status
 
 clean:

@@ -114,7 +114,8 @@ class Session:
     def run_to(self, time_ns, step_ns=0.5):
         """Go on with the transient to just past time_ns."""
         self.command("delete all")
-        self.command(f"stop when time > {time_ns:g}n")
+        # Six decimals of a nanosecond, since %g would round the stop below the time asked for.
+        self.command(f"stop when time > {time_ns:.6f}n")
         if self.started:
             self.command("resume")
         else:

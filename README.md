@@ -18,19 +18,51 @@ Every switch pair is driven by one phase and its complement from plain inverters
 
 ## Results
 
-JURIS converts on transistors at every corner, with the phase drivers, the sampling front end and the trimmed comparator drawn and simulated from their extracted netlists, and juris_dac as its schematic. The figures below come from `.ci/run` on a clean clone at commit @COMMIT@, on 2026-12-21 (`signoff run` on each configuration in signoff/). Its verdict for signoff/juris.toml was @VERDICT@, with every unmet or unbuilt row listed in `signoff/pending`. "Extracted" means that the drawn cells in the bench were simulated from their extracted netlists.
+JURIS converts on transistors at every corner, with the phase drivers, the sampling front end and the trimmed comparator drawn and simulated from their extracted netlists, and juris_dac as its schematic. The figures below come from `.ci/run` on a clean clone at commit a142f73, on 2026-12-21 (`signoff run` on each configuration in signoff/). Its verdict for signoff/juris.toml was SIGNOFF FAIL, because four rows were unmet without a row in `signoff/pending` and two runs gave no value. Two trim samples (tt sample 3, fast sample 1) stopped on a rounding error in the trim bench's stop time, and convert at fast passed the bench's 40-minute limit. Both were mended after that run (the stop time is written to a millionth of a nanosecond, and convert may take 90 minutes), and the unmet rows were added to `signoff/pending`, but signoff/juris.toml has not been run whole again since. The configurations of the three drawn cells ran in the same CI. "Extracted" means that the drawn cells in the bench were simulated from their extracted netlists.
 
-@TABLE@
+| Row | Limit | Worst | Where | Netlist | Bench, elapsed a run in that CI |
+|---|---|---|---|---|---|
+| convert_typical, code error of eight DC inputs | at most 2 LSB | 1 LSB | tt | extracted core | convert, 35 to 37 min (trim 5 min of it) |
+| dc_codes, the same after trim at every corner | at most 2 LSB | 1 LSB at tt and slow; no value at fast | slow | extracted core | convert |
+| supply_current | at most 300 uA | 50.2 uA | tt | extracted core | convert |
+| reference_current, reported | none | 18.7 uA | tt | extracted core | convert |
+| offset_untrimmed, 5 samples a corner | within ±30 mV | 8.31 mV | fast, sample 3 | extracted core | trim, 8 to 23 min |
+| trim_step, mean and carry step | 2.0 to 3.0 mV | mean 2.25 to 2.66 mV; carry 1.38 to 3.19 mV, missed at slow | slow, samples 1 and 4 | extracted core | trim |
+| offset_trimmed, 5 samples a corner | within ±2.0 mV | -1.61 mV (13 of 15 samples) | fast, sample 3 | extracted core | trim |
+| offset_trimmed_typical (stretch) | within ±1.0 mV | -0.56 mV (4 of 5 samples) | tt, sample 5 | extracted core | trim |
+| bias_startup | at most 1000 ns | 184 ns | fast | extracted comparator | startup, 1 min |
+| sampled_error | at most 0.88 mV | 0.28 mV | fast | extracted core | sample, 2 min |
+| float_margin (project row) | at least 30 ps | 52 ps | slow | extracted core | sample |
+| comparator_noise, an estimate from .noise | none | 207 uV | fast | extracted comparator | noise, 0.3 min |
+| overlap_qv at the driver's edge, one side | none | 60.1 fF | fast | extracted phase and front end | overlap, 4 to 5 min |
+| overlap_input_charge, one side | none | -27.1 fC | fast | extracted phase and front end | overlap |
+| overlap_reference_charge, one side | none | 27.1 fC | fast | extracted phase and front end | overlap |
+| trim_step_each_code, smallest of 31 steps at -40, 27 and 85 C (project row) | at least 2.0 mV | 1.575 mV, missed | slow, 27 C | extracted comparator | comparator_trim, 12 to 16 min |
+| trim_step_each_code_max, largest of 31 steps (project row) | at most 3.0 mV | 3.69 mV, missed | slow, 27 C | extracted comparator | comparator_trim |
+| trim_monotonic (project row) | 1 | 1 | every corner and temperature | extracted comparator | comparator_trim |
+| array_settling and array_settling_p (project rows) | at most 0.25 LSB | 0.0052 LSB | fast | schematic array | dac_settle, 1 min |
+| oxide_peak, over VDD at edges (project rows, four benches) | at most 100 mV | 89.4 mV (reference switches) | fast | as each bench | phase, frontend, dac_settle, comparator |
+| oxide_time, longest over VDD a gate net (project rows) | at most 2 ns | 4.75 ns comparator, 3.79 ns front end, missed | slow | as each bench | frontend 10 min, comparator 9 min |
+| oxide_settled (project rows) | 1 | 1 | every corner | as each bench | |
+| area, reported | none | 32,273 um2 | | drawn cells and the estimated array | area, under 1 s |
+| sndr, sfdr, dnl, model_agreement | | not built | | | the model is not built yet |
+| logic_bench, logic_reset, flow rows | | not built | | | not built yet |
 
 The trim steps of comparator_trim are referred to the comparator input, and those of the trim bench to the converter's input, through the array's attenuation. The convert bench first runs the trim procedure on the reduced array at its corner and sample, prints the code found, and then converts, in this order, positions 1020.5, 3.5, 880.5, 150.5, 700.5, 320.5, 512.5 and 511.5 LSB of full scale, the first right after reset. The trim bench runs on a reduced array (the MSB, the middle bits, the LSB and the dummy, each as one kit cap_cmim with one bit cell of juris_dac) with the drawn front end, phase drivers and comparator. It carries one transient a sample from step to step, and a majority batch runs two steps and repeats their answer when they agree, since the transient has no device noise.
 
-@CPU@
+The CI run took 75 minutes on 8 cores (421 CPU minutes, of which about 110 went to a crossing run beside it), against an aim of 30. The bench ceilings of the time budget (trim at most 3 CPU minutes a sample, convert at most 15 a corner, measured at slow) are missed: one trim sample at slow takes about 12 CPU minutes and convert at slow about 30 (doc/failures/bench-cpu-on-extracted-netlists.md). The faults ran after the other checks: the exchanged PS and PSB labels of juris_phase were caught by LVS in 8 s, and the bit cell's NAND on PS in place of PSB was caught by array_settling_p in 39 s.
 
 ### Drawn cells
 
 Each drawn cell has a configuration of its own, of kind analog, with DRC, LVS, capacitance extraction and one row on the cell alone.
 
-@CELLS@
+| Cell | Area | DRC, LVS | Row on the cell alone | tt | slow | fast |
+|---|---|---|---|---|---|---|
+| juris_phase | 84.6 um2 | clean, match | PT fall to PSB rise, at least 100 ps | 215 ps | 343 ps | 148 ps |
+| juris_frontend | 2,726 um2 | clean, match | tracking error at the end of sampling, at most 0.44 mV | 0.014 mV | 0.002 mV | 0.166 mV |
+| juris_comparator | 15,107 um2 | clean, match | decision time for 0.88 mV about its trip point, at most 3 ns | 2.49 ns | 4.27 ns, missed | 1.75 ns |
+
+The comparator draws every finger of its wide devices as a device of its own, so that its input pair (ABBA in three wells with dummies) and its StrongARM pairs can be interleaved. Its trim banks alternate intp and intn columns symmetric about the centre line, with 1.34 um units read in from the kit's cmim PCell. The wiring adds 80 to 91 fF to the integrating nodes, and the latch, buffer and ready nets carry 20 to 35 fF each, which is where the decision time and the uneven carry at slow come from (doc/failures/juris_comparator-drawn-*.md). The figures of the cells' rows come from their own configurations in the same CI.
 
 ![The drawn core: juris_phase, juris_frontend and juris_comparator, left to right](doc/juris_core.png)
 
