@@ -66,7 +66,7 @@ The comparator draws every finger of its wide devices as a device of its own, so
 
 ![The drawn core: juris_phase, juris_frontend and juris_comparator, left to right](doc/juris_core.png)
 
-The picture is made by `make core-png` (layout/render.py) from the built GDS. The crossings of process, supply, temperature and passives that the locked corners do not hold are run by `make crossings`, outside CI, and recorded with every figure in doc/crossings.md.
+The picture is made by `make core-png` (layout/render.py) from the built GDS. The crossings of process, supply, temperature and passives that the locked corners do not hold are run by `make crossings`, outside CI, and recorded with every figure in doc/crossings.md. Its run missed bias_startup (1629 ns at ss with bcs passives, 1.08 V and -40 C), the trim step window, the decision time and the oxide durations at some crossings, and those cases are listed in signoff/pending.
 
 ## Set-up and use
 
