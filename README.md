@@ -26,9 +26,9 @@ JURIS converts on transistors with the phase drivers, the sampling front end and
 | dc_codes, the same after trim at every corner | at most 2 LSB | 1 LSB at tt and slow; no value at fast | slow | extracted core | convert |
 | supply_current | at most 300 uA | 50.2 uA | tt | extracted core | convert |
 | reference_current, reported | none | 18.7 uA | tt | extracted core | convert |
-| offset_untrimmed, 5 samples a corner | within ±30 mV | 8.31 mV | fast, sample 3 | extracted core | trim, 8 to 23 min |
-| trim_step, mean and carry step | 2.0 to 3.0 mV | mean 2.25 to 2.66 mV; carry 1.38 to 3.19 mV, missed at slow (tt sample 3, rerun after the stop-time repair, 3.38 mV) | slow, samples 1 and 4 | extracted core | trim |
-| offset_trimmed, 5 samples a corner | within ±2.0 mV | -1.61 mV (13 of 15 samples; tt sample 3, rerun, -0.40 mV) | fast, sample 3 | extracted core | trim |
+| offset_untrimmed, 5 samples a corner | within ±30 mV | 9.06 mV (fast sample 1, rerun) | fast, sample 1 | extracted core | trim, 8 to 23 min |
+| trim_step, mean and carry step | 2.0 to 3.0 mV | mean 2.25 to 2.66 mV; carry 1.38 to 3.19 mV, missed at slow (rerun after the stop-time repair: 3.38 mV in tt sample 3, 1.63 mV in fast sample 1) | slow, samples 1 and 4 | extracted core | trim |
+| offset_trimmed, 5 samples a corner | within ±2.0 mV | -1.61 mV (13 samples in the CI run; rerun: tt sample 3 -0.40 mV, fast sample 1 -1.30 mV) | fast, sample 3 | extracted core | trim |
 | offset_trimmed_typical (stretch) | within ±1.0 mV | -0.56 mV (4 of 5 samples) | tt, sample 5 | extracted core | trim |
 | bias_startup | at most 1000 ns | 184 ns | fast | extracted comparator | startup, 1 min |
 | sampled_error | at most 0.88 mV | 0.28 mV | fast | extracted core | sample, 2 min |
