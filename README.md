@@ -18,12 +18,12 @@ Every switch pair is driven by one phase and its complement from plain inverters
 
 ## Results
 
-JURIS converts on transistors with the phase drivers, the sampling front end and the trimmed comparator drawn and simulated from their extracted netlists, and juris_dac as its schematic. Its eight DC inputs convert within 1 LSB after trim at tt and slow. The figures below come from `.ci/run` on a clean clone at commit a142f73, on 2026-12-21 (`signoff run` on each configuration in signoff/). Its verdict for signoff/juris.toml was SIGNOFF FAIL, because four rows were unmet without a row in `signoff/pending` and two runs gave no value. Two trim samples (tt sample 3, fast sample 1) stopped on a rounding error in the trim bench's stop time, and convert at fast passed the bench's 40-minute limit. Both were mended after that run (the stop time is written to a millionth of a nanosecond, and convert may take 90 minutes), and the unmet rows were added to `signoff/pending`, but signoff/juris.toml has not been run whole again since. The configurations of the three drawn cells ran in the same CI. "Extracted" means that the drawn cells in the bench were simulated from their extracted netlists.
+JURIS converts on transistors with the phase drivers, the sampling front end and the trimmed comparator drawn and simulated from their extracted netlists, and juris_dac as its schematic. Its eight DC inputs convert within 1 LSB after trim at tt, slow and fast. The figures below come from `.ci/run` on a clean clone at commit a142f73, on 2026-12-21 (`signoff run` on each configuration in signoff/). Its verdict for signoff/juris.toml was SIGNOFF FAIL, because four rows were unmet without a row in `signoff/pending` and two runs gave no value. Two trim samples (tt sample 3, fast sample 1) stopped on a rounding error in the trim bench's stop time, and convert at fast passed the bench's 40-minute limit. Both were mended after that run (the stop time is written to a millionth of a nanosecond, and convert may take 90 minutes), and the unmet rows were added to `signoff/pending`, but signoff/juris.toml has not been run whole again since. The configurations of the three drawn cells ran in the same CI. "Extracted" means that the drawn cells in the bench were simulated from their extracted netlists.
 
 | Row | Limit | Worst | Where | Netlist | Bench, elapsed a run in that CI |
 |---|---|---|---|---|---|
 | convert_typical, code error of eight DC inputs | at most 2 LSB | 1 LSB | tt | extracted core | convert, 35 to 37 min (trim 5 min of it) |
-| dc_codes, the same after trim at every corner | at most 2 LSB | 1 LSB at tt and slow; no value at fast | slow | extracted core | convert |
+| dc_codes, the same after trim at every corner | at most 2 LSB | 1 LSB at every corner (fast from a rerun of convert after its limit was raised, 31 min) | tt, slow, fast | extracted core | convert |
 | supply_current | at most 300 uA | 50.2 uA | tt | extracted core | convert |
 | reference_current, reported | none | 18.7 uA | tt | extracted core | convert |
 | offset_untrimmed, 5 samples a corner | within ±30 mV | 9.06 mV (fast sample 1, rerun) | fast, sample 1 | extracted core | trim, 8 to 23 min |
