@@ -47,6 +47,7 @@ cloadr rdy 0 15f
 save v(outp) v(outn)
 let offset = vector(32)
 let found = vector(32)
+let undecided = 0
 
 * SEARCH ORDER
 * Code 16 first, then 17 to 31 and 15 down to 0, each window centred one step past the last.
@@ -61,6 +62,8 @@ while i < 32
   let i = i + 1
 end
 
+* The latch is read 7.6 ns after the clock, because at slow the drawn cell takes over
+* 4 ns to decide a fraction of a millivolt, and an early read shifts each code's trip point.
 let i = 0
 let stepguess = 2.6e-3
 while i < 32
@@ -117,12 +120,17 @@ while i < 32
       alter vinp = level
       let level = common_v - middle/2
       alter vinn = level
-      tran 0.1n 4n
+      tran 0.1n 8n
       let last = length(v(outp)) - 1
       let decided = v(outp)[last] - v(outn)[last]
+      let clean = abs(decided) ge 0.5*supply_v
       set decided = "$&decided"
+      set clean = "$&clean"
       destroy
       setplot const
+      if $clean = 0
+        let undecided = undecided + 1
+      end
       if $decided gt 0
         let high = middle
       else
@@ -182,6 +190,7 @@ if all_found
   echo "step_min_mv = $&step_min_mv"
   echo "step_max_mv = $&step_max_mv"
   echo "monotonic = $&monotonic"
+  echo "undecided reads: $&undecided"
 else
   echo "an offset lies outside the +-80 mV search range"
 end

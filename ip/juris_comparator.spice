@@ -13,7 +13,7 @@ xclk3p reset clkd VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u p
 * BIAS
 * I = Vgs(xb1)/R falls with temperature, which keeps I*Rdeg + I/gm of the pair nearly flat.
 xb1 loop vref VSS VSS sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; Vgs reference
-xb2 pbias loop vref VSS sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xb2 pbias loop vref VSS sg13_lv_nmos w=8u l=0.5u ng=2 as=1.52p ad=2.72p ps=8.76u pd=17.36u ; low Vgs keeps loop clear of VDD when cold
 xrb vref VSS VSS rppd w=0.5u l=120u ; 6 uA at tt
 xb3 pbias pbias VDD VDD sg13_lv_pmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.68u pd=20.68u ; one tail finger
 xb4 loop pbias VDD VDD sg13_lv_pmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.68u pd=20.68u

@@ -104,7 +104,7 @@ proc fet {name type x0 base w l nf even odd gate {evendir up} {flip 0} {tie 0}} 
     set bot1 [expr {$oy + $s * ($diffbot - 0.45)}]
     set bot2 [expr {$oy + $s * ($diffbot - 0.65)}]
     set xlast [expr {$x0 + $nf * $pitch}]
-    set xr [expr {$xlast + 0.5}]
+    set xr [expr {$xlast + $::stack}]
 
     # A long gate takes its stack on its own contact, clear of both stripes
     if {$l >= 1} { set xr [expr {$x0 + $pitch / 2.0}] }
@@ -160,6 +160,11 @@ proc fet {name type x0 base w l nf even odd gate {evendir up} {flip 0} {tie 0}} 
     return [expr {$xlast + 1.5}]
 }
 
+# The gate stack stands this far past the last stripe. With align set, every device of a
+# row is moved so that its channel edge lines up with that of a device this wide.
+set stack 0.5
+set align ""
+
 # Row of devices from a cursor. Each item: name type w l nf even odd gate evendir tie.
 proc row {items x base flip} {
     foreach item $items {
@@ -171,7 +176,11 @@ proc row {items x base flip} {
         if {$evendir eq ""} { set evendir up }
         if {$tie eq ""} { set tie 0 }
         set ::placed($name) $x
-        set x [fet $name $type $x $base $w $l $nf $even $odd $gate $evendir $flip $tie]
+        set b $base
+        if {$::align ne "" && $w >= 0.3} {
+            set b [expr {$flip ? $base - $::align + $w : $base + $::align - $w}]
+        }
+        set x [fet $name $type $x $b $w $l $nf $even $odd $gate $evendir $flip $tie]
     }
     return $x
 }
@@ -210,21 +219,33 @@ proc tap {kind x1 x2 y1 net chan places} {
 }
 
 # CHANNELS
-# Tracks are Metal4, one net each. A name after a colon is a second track of that net.
+# Tracks are Metal4. A name after a colon is a second track of that net, and a slot that
+# lists several names holds them side by side, each over its own stretch of the channel.
 proc channel {name base nets} {
     set ::chanbase($name) $base
     set ::channets($name) $nets
 }
 
+proc slot {chan name} {
+    set k 0
+    foreach entry $::channets($chan) {
+        if {[lsearch -exact $entry $name] >= 0} { return $k }
+        incr k
+    }
+    error "no slot for $name in $chan"
+}
+
 proc track {chan net {near ""}} {
     set best ""
     set k 0
-    foreach name $::channets($chan) {
-        if {$name eq $net || ([string first : $net] < 0 && [lindex [split $name :] 0] eq $net)} {
-            set y [expr {$::chanbase($chan) + $k * $::pitch}]
-            if {$best eq "" || ($near ne "" && abs($y - $near) < abs($best - $near))} {
-                set best $y
-                set ::lasttrack $name
+    foreach entry $::channets($chan) {
+        foreach name $entry {
+            if {$name eq $net || ([string first : $net] < 0 && [lindex [split $name :] 0] eq $net)} {
+                set y [expr {$::chanbase($chan) + $k * $::pitch}]
+                if {$best eq "" || ($near ne "" && abs($y - $near) < abs($best - $near))} {
+                    set best $y
+                    set ::lasttrack $name
+                }
             }
         }
         incr k
@@ -243,8 +264,7 @@ proc spine {net x chans {ylow ""} {yhigh ""}} {
     foreach chan $chans {
         lassign [split $chan :] chan alias
         set name [expr {$alias eq "" ? $net : "$net:$alias"}]
-        set k [lsearch -exact $::channets($chan) $name]
-        set y [expr {$::chanbase($chan) + $k * $::pitch}]
+        set y [expr {$::chanbase($chan) + [slot $chan $name] * $::pitch}]
         via via4 $x $y [expr {$y + 0.2}]
         reach $chan $name $x
         lappend ys $y
@@ -282,13 +302,29 @@ proc route {} {
     }
     foreach key [array names ::reach] {
         lassign [split $key ,] chan name
-        set k [lsearch -exact $::channets($chan) $name]
+        set k [slot $chan $name]
         set y [expr {$::chanbase($chan) + $k * $::pitch}]
         set xs $::reach($key)
         set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.15}]
         set x2 [expr {max([tcl::mathfunc::max {*}$xs] + 0.15, $x1 + 0.8)}]
         rect metal4 $x1 $y $x2 [expr {$y + 0.2}]
         set ::trackx($chan,$name) $x1
+        lappend stretches($chan,$k) [list $name $x1 $x2]
+    }
+
+    # Nets sharing a slot closer than Metal4 spacing
+    foreach key [array names stretches] {
+        set list $stretches($key)
+        set n [llength $list]
+        for {set i 0} {$i < $n} {incr i} {
+            lassign [lindex $list $i] n1 a1 b1
+            for {set j [expr {$i + 1}]} {$j < $n} {incr j} {
+                lassign [lindex $list $j] n2 a2 b2
+                if {$a1 < $b2 + 0.21 && $a2 < $b1 + 0.21} {
+                    puts "CONFLICT track $key $n1 $n2"
+                }
+            }
+        }
     }
 
     # Spines of different nets closer than Metal5 spacing
@@ -320,18 +356,21 @@ proc route {} {
 # FLOORPLAN
 set ybase(switch) 9.6
 channel ch1 12.0 {VSS VDD TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 trimb0 trimb1 trimb2 trimb3 trimb4
-    tailon1 midp midn stackp stackn readya readyb vref VSS:2}
+    tailon1 stackp stackn readya readyb vref midp midn VSS:2}
 set ybase(nlogic) 23.8
-# Nets that both logic rows use get a track on each side, joined by a spine, so the
-# straps from the two rows never cross.
+# The clock, trim and bias logic keeps a track on each side of the channel for every net its
+# two rows share, joined by a spine. The latch block beside it has short rows close together
+# and one track a net in the lower slots, where clkd and the integrating nodes lie between
+# static tracks, clear of latp and latn. A dash is an empty slot.
 set shared {TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 trimb0 trimb1 trimb2 trimb3 trimb4 CLKC clkb clkd
-    reset tailon setp setn latp latn decp decn OUTP OUTN RDY}
-# The latch nets sit nearest their own row on either side, each between two static tracks.
-channel ch2 29.2 {VSS:3 intp VSS:4 intn VSS:5 latp TRIM0 latn TRIM1 clkd TRIM2 setp TRIM3 setn
-    TRIM4 latchs trimb0 reset trimb1 decp trimb2 decn trimb3 OUTP trimb4 OUTN loop RDY pbias
-    CLKC vref clkb tailon2 tailon VSS tailon:2 clkb:2 trimb4:2 CLKC:2 trimb3:2 RDY:2 trimb2:2
-    OUTN:2 trimb1:2 OUTP:2 trimb0:2 decn:2 TRIM4:2 decp:2 TRIM3:2 reset:2 TRIM2:2 setn:2
-    clkd:2 setp:2 TRIM1:2 latn:2 TRIM0:2 latp:2}
+    tailon}
+channel ch2 29.2 {VSS {intp tailon2 TRIM0} {VSS:3 RDY TRIM1} {intn OUTP TRIM2} {VSS:4 OUTN TRIM3}
+    {latchs setp TRIM4} {VSS:5 reset decp trimb0} {latp setn trimb1} {VSS:6 trimb2} {latn trimb3}
+    {VSS:7 trimb4} clkd {tailon decn} CLKC clkb loop pbias vref - - - - - - - - - - - - - -
+    - - - - - - - - - - - - - - tailon:2 clkb:2 trimb4:2 CLKC:2 trimb3:2
+    trimb2:2 trimb1:2 trimb0:2 TRIM4:2 TRIM3:2 TRIM2:2 clkd:2 TRIM1:2 TRIM0:2}
+set ybase(block) [expr {29.2 + [slot ch2 tailon] * $pitch + 2.6}]
+channel chv [expr {$ybase(block) + 2.4}] {VDD}
 set ybase(plogic) 64.7
 channel ch3 67.1 {VDD spare srcp srcn VDD:2}
 set ybase(analog) 71.2
@@ -422,31 +461,60 @@ rect metal6 -59.5 -3.7 48.67 -2.05
 rect metal6 57.5 0.5 59.5 7.7
 rect metal6 -48.99 6.0 59.5 7.7
 
-# NMOS LOGIC AND LATCH
+# CLOCK, TRIM AND BIAS LOGIC
 set n sg13_lv_nmos
 set p sg13_lv_pmos
-set nleft {}
+set nmain {}
+set pmain {}
 foreach bit {4 3 2 1 0} {
-    lappend nleft [list xtrimi${bit}n $n 0.3 0.13 1 trimb$bit VSS TRIM$bit]
+    lappend nmain [list xtrimi${bit}n $n 0.3 0.13 1 trimb$bit VSS TRIM$bit]
+    lappend pmain [list xtrimi${bit}p $p 0.6 0.13 1 trimb$bit VDD TRIM$bit]
 }
-lappend nleft \
+lappend nmain \
+    [list xb1 $n 2 1 1 loop VSS vref] \
+    [list xb2 $n 4 0.5 2 pbias vref loop] \
     [list xclk1n $n 1 0.13 1 clkb VSS CLKC] \
     [list xclk2n $n 2 0.13 1 clkd VSS clkb] \
-    [list xclk3n $n 0.5 0.13 1 reset VSS clkd] \
-    [list xtonn1 $n 3 0.13 1 tailon tailon1 CLKC] \
-    [list xtonn2 $n 3 0.13 1 tailon2 tailon1 setp] \
+    [list xtonn1 $n 3 0.13 1 tailon tailon1 CLKC]
+lappend pmain \
+    [list xclk1p $p 2 0.13 1 clkb VDD CLKC] \
+    [list xclk2p $p 4 0.13 1 clkd VDD clkb] \
+    [list xtonp1 $p 1 0.13 1 tailon VDD CLKC]
+
+# LATCH BLOCK
+# Each NMOS sits under the PMOS of its own gate, so the straps of the two rows that meet at
+# one place belong to one net. Cross-coupled and input pairs are ABBA halves between dummies.
+set slotwidth 2.01            ;# one single-finger device and its spacing
+set nlogic [list \
     [list xtonn3 $n 3 0.13 1 tailon2 VSS setn] \
-    [list xb1 $n 2 1 1 loop VSS vref] \
-    [list xb2 $n 2 0.5 1 pbias vref loop] \
-    [list xrdyn1 $n 0.5 0.13 1 RDY readya setp] \
+    [list xtonn2 $n 3 0.13 1 tailon2 tailon1 setp] \
     [list xrdyn2 $n 0.5 0.13 1 readya VSS setn down] \
+    [list xrdyn1 $n 0.5 0.13 1 RDY readya setp] \
+    [list xrdyn3 $n 0.5 0.13 1 RDY readyb setn] \
+    [list xrdyn4 $n 0.5 0.13 1 readyb VSS setp down] \
     [list xsrpn1 $n 1 0.13 1 OUTP stackp setp] \
     [list xsrpn2 $n 1 0.13 1 stackp VSS OUTN down] \
+    [list xsrnn2 $n 1 0.13 1 stackn VSS OUTP down] \
+    [list xsrnn1 $n 1 0.13 1 OUTN stackn setn] \
     [list xbuf2pn $n 0.5 0.13 1 setp VSS decp] \
+    [list xbuf2nn $n 0.5 0.13 1 setn VSS decn] \
     [list xbuf1pn $n 0.3 0.13 1 decp VSS latp] \
-    [list xresetp $n 1 0.13 1 intp VSS reset]
-
-# Cross-coupled and input pairs as ABBA halves between dummies
+    [list xbuf1nn $n 0.3 0.13 1 decn VSS latn]]
+set plogic [list \
+    [list xtonp3 $p 1 0.13 1 tailon VDD setn] \
+    [list xtonp2 $p 1 0.13 1 tailon VDD setp] \
+    [list xrdyp2 $p 0.6 0.13 1 RDY VDD setn] \
+    [list xrdyp1 $p 0.6 0.13 1 RDY VDD setp] \
+    [list gap $slotwidth] \
+    [list gap $slotwidth] \
+    [list xsrpp1 $p 0.6 0.13 1 OUTP VDD setp] \
+    [list xsrpp2 $p 0.6 0.13 1 OUTP VDD OUTN] \
+    [list xsrnp2 $p 0.6 0.13 1 OUTN VDD OUTP] \
+    [list xsrnp1 $p 0.6 0.13 1 OUTN VDD setn] \
+    [list xbuf2pp $p 1 0.13 1 setp VDD decp] \
+    [list xbuf2np $p 1 0.13 1 setn VDD decn] \
+    [list xbuf1pp $p 0.6 0.13 1 decp VDD latp] \
+    [list xbuf1np $p 0.6 0.13 1 decn VDD latn]]
 set ncentre [list \
     [list xldummy1 $n 1 0.13 1 VSS VSS VSS up 1] \
     [list xlnp_a $n 1 0.13 1 midp latp latn down] \
@@ -460,23 +528,40 @@ set ncentre [list \
     [list xlinn_b $n 2 0.13 1 midn latchs intn down] \
     [list xlinp_b $n 2 0.13 1 midp latchs intp down] \
     [list xldummy4 $n 2 0.13 1 VSS VSS VSS up 1]]
+set pcentre [list \
+    [list xlpdummy1 $p 0.5 0.13 1 VDD VDD VDD up 1] \
+    [list xlpp_a $p 0.5 0.13 1 latp VDD latn] \
+    [list xlpn_a $p 0.5 0.13 1 latn VDD latp] \
+    [list xlpn_b $p 0.5 0.13 1 latn VDD latp] \
+    [list xlpp_b $p 0.5 0.13 1 latp VDD latn] \
+    [list xlpdummy2 $p 0.5 0.13 1 VDD VDD VDD up 1] \
+    [list xprep $p 0.3 0.13 1 latp VDD clkd] \
+    [list xpren $p 0.3 0.13 1 latn VDD clkd] \
+    [list gap [expr {4 * $slotwidth}]] \
+    [list xclk3p $p 1 0.13 1 reset VDD clkd]]
 set nright [list \
+    [list xclk3n $n 0.5 0.13 1 reset VSS clkd] \
+    [list xresetp $n 1 0.13 1 intp VSS reset] \
     [list xresetn $n 1 0.13 1 intn VSS reset] \
-    [list xbuf1nn $n 0.3 0.13 1 decn VSS latn] \
-    [list xbuf2nn $n 0.5 0.13 1 setn VSS decn] \
-    [list xsrnn1 $n 1 0.13 1 OUTN stackn setn] \
-    [list xsrnn2 $n 1 0.13 1 stackn VSS OUTP down] \
-    [list xrdyn3 $n 0.5 0.13 1 RDY readyb setn] \
-    [list xrdyn4 $n 0.5 0.13 1 readyb VSS setp down] \
     [list xltail $n 4 0.13 2 VSS latchs clkd down]]
 
+# The input pair sits just right of the centre line, under the integrating nodes' drops
+set blockx [expr {-[rowwidth $nlogic] - [rowwidth $ncentre] / 2.0}]
+set mainx [expr {$blockx - 2.0 - [rowwidth $nmain]}]
+
+# NMOS ROW
 set gatechan ch2
 set basechan ch1
-set x [expr {-[rowwidth $nleft] - [rowwidth $ncentre] / 2.0}]
-set nstart $x
 set first [llength $risers]
-set x [row [concat $nleft $ncentre $nright] $x $ybase(nlogic) 0]
-set nend $x
+set nstart $mainx
+row $nmain $mainx $ybase(nlogic) 0
+# Inside the block the devices meet the channel at one height and the gate stacks stand
+# clear of the drain straps, which cut latp and latn wiring and their coupling.
+set stack 0.7
+set align 4
+set nend [row [concat $nlogic $ncentre $nright] $blockx $ybase(nlogic) 0]
+set stack 0.5
+set align ""
 set places {}
 foreach r [lrange $risers $first end] {
     lassign $r chan net rx
@@ -484,46 +569,11 @@ foreach r [lrange $risers $first end] {
 }
 tap p [expr {$nstart - 0.5}] [expr {$nend - 0.5}] [expr {$ybase(nlogic) - 1.5}] VSS ch1 $places
 
-# PMOS LOGIC AND LATCH
-set pleft {}
-foreach bit {4 3 2 1 0} {
-    lappend pleft [list xtrimi${bit}p $p 0.6 0.13 1 trimb$bit VDD TRIM$bit]
-}
-lappend pleft \
-    [list xclk1p $p 2 0.13 1 clkb VDD CLKC] \
-    [list xclk2p $p 4 0.13 1 clkd VDD clkb] \
-    [list xclk3p $p 1 0.13 1 reset VDD clkd] \
-    [list xtonp1 $p 1 0.13 1 tailon VDD CLKC] \
-    [list xtonp2 $p 1 0.13 1 tailon VDD setp] \
-    [list xtonp3 $p 1 0.13 1 tailon VDD setn] \
-    [list xrdyp1 $p 0.6 0.13 1 RDY VDD setp] \
-    [list xsrpp1 $p 0.6 0.13 1 OUTP VDD setp] \
-    [list xsrpp2 $p 0.6 0.13 1 OUTP VDD OUTN] \
-    [list xbuf2pp $p 1 0.13 1 setp VDD decp] \
-    [list xbuf1pp $p 0.6 0.13 1 decp VDD latp]
-set pcentre [list \
-    [list xlpdummy1 $p 0.5 0.13 1 VDD VDD VDD up 1] \
-    [list xlpp_a $p 0.5 0.13 1 latp VDD latn] \
-    [list xlpn_a $p 0.5 0.13 1 latn VDD latp] \
-    [list xlpn_b $p 0.5 0.13 1 latn VDD latp] \
-    [list xlpp_b $p 0.5 0.13 1 latp VDD latn] \
-    [list xlpdummy2 $p 0.5 0.13 1 VDD VDD VDD up 1]]
-set pright [list \
-    [list xprep $p 0.3 0.13 1 latp VDD clkd] \
-    [list xpren $p 0.3 0.13 1 latn VDD clkd] \
-    [list xbuf1np $p 0.6 0.13 1 decn VDD latn] \
-    [list xbuf2np $p 1 0.13 1 setn VDD decn] \
-    [list xsrnp1 $p 0.6 0.13 1 OUTN VDD setn] \
-    [list xsrnp2 $p 0.6 0.13 1 OUTN VDD OUTP] \
-    [list xrdyp2 $p 0.6 0.13 1 RDY VDD setn]]
-
-set gatechan ch2
+# PMOS ROWS
 set basechan ch3
-set x [expr {-[rowwidth $pleft] - [rowwidth $pcentre] / 2.0}]
-set pstart $x
 set first [llength $risers]
-set x [row [concat $pleft $pcentre $pright] $x $ybase(plogic) 1]
-set pend $x
+set pstart [expr {$blockx - 2.0 - [rowwidth $pmain]}]
+set pend [row $pmain $pstart $ybase(plogic) 1]
 for {set k $first} {$k < [llength $risers]} {incr k} {
     lassign [lindex $risers $k] chan net
     if {$chan eq "ch2" && [lsearch -exact $shared $net] >= 0} {
@@ -537,6 +587,21 @@ foreach r [lrange $risers $first end] {
 }
 rect nwell [expr {$pstart - 1.2}] [expr {$ybase(plogic) - 5.6}] [expr {$pend + 0.2}] [expr {$ybase(plogic) + 1.9}]
 tap n [expr {$pstart - 0.5}] [expr {$pend - 0.5}] [expr {$ybase(plogic) + 1.2}] VDD ch3 $places
+
+set basechan chv
+set first [llength $risers]
+set stack 0.7
+set align 1
+set bend [row [concat $plogic $pcentre] $blockx $ybase(block) 1]
+set stack 0.5
+set align ""
+set places {}
+foreach r [lrange $risers $first end] {
+    lassign $r chan net rx
+    if {$chan eq "chv" && $net eq "VDD"} { lappend places $rx }
+}
+rect nwell [expr {$blockx - 1.2}] [expr {$ybase(block) - 2.6}] [expr {$bend + 0.2}] [expr {$ybase(block) + 1.9}]
+tap n [expr {$blockx - 0.5}] [expr {$bend - 0.5}] [expr {$ybase(block) + 1.2}] VDD chv $places
 
 # ANALOG PMOS
 # Tails and switches in VDD wells at the ends, the input pair as ABBA in wells tied to
@@ -652,21 +717,35 @@ spine pbias -67.2 {ch2 ch4}
 spine tailon -67.8 {ch2 ch4}
 spine srcp -1.6 {ch3 ch4}
 spine srcn 1.6 {ch3 ch4}
-# Shared logic nets: each spine sits over the middle of its straps, 2 um from the next,
-# since closer spines coupled the latch and output nets by up to 14 fF
-set taken {}
+# Shared logic nets: each spine sits over the middle of its straps in the left rows, 2 um
+# from the next, since closer spines coupled neighbouring nets by up to 14 fF
+set taken {-58.5 -59.4 -60.0 -60.6 -61.2 -61.8 -62.4 -63.0 -63.6 -64.2 -64.8 -65.4 -66.0}
 foreach net [lrange $shared 10 end] {
     set xs {}
     foreach r $risers {
         lassign $r chan name rx
-        if {$chan eq "ch2" && [lindex [split $name :] 0] eq $net} { lappend xs $rx }
+        if {$chan eq "ch2" && [lindex [split $name :] 0] eq $net && $rx < $blockx - 1.0} { lappend xs $rx }
     }
     set x [f [expr {round(([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 4.0) * 2.0}]]
-    while {[lsearch -exact $taken $x] >= 0 || abs(abs($x) - 3.0) < 1.35 || abs($x) < 0.5} {
-        set x [f [expr {$x + 2.0}]]
+    while {[llength [lmap t $taken {expr {abs($t - $x) < 0.5 ? 1 : [continue]}}]] > 0} {
+        set x [f [expr {$x - 2.0}]]
     }
     lappend taken $x
     spine $net $x {ch2 ch2:2}
+}
+
+# Block supply and shields
+foreach x [list [expr {$blockx + 0.3}] -12.5 [expr {$bend - 1.0}]] {
+    spine VDD [f $x] {chv ch3}
+}
+spine VSS 0.0 {ch2 ch2:3 ch2:4 ch2:5 ch2:6 ch2:7}
+foreach alias {3 4} {
+    reach ch2 VSS:$alias -4.5
+    reach ch2 VSS:$alias [expr {$placed(xresetn) + 0.6}]
+}
+foreach alias {5 6 7} {
+    reach ch2 VSS:$alias [expr {$placed(xbuf1pn) + 0.6}]
+    reach ch2 VSS:$alias [expr {$placed(xpren) + 0.6}]
 }
 # Integrating nodes rise from their buses on TopMetal2 either side of the centre line
 set y [expr {[track ch4 intn] + 1.2}]
@@ -679,18 +758,11 @@ rect metal7 2.0 6.0 4.0 $y
 foreach chan {ch2 ch4} {
     drop intp -3.0 $chan
     drop intn 3.0 $chan
-    spine VSS 0.0 [list $chan $chan:3 $chan:4 $chan:5]
-    foreach alias {3 4 5} {
-        reach $chan VSS:$alias -14.0
-        reach $chan VSS:$alias 14.0
-    }
 }
-
-# Shields run the width of the logic rows, because a trim track that stopped at its
-# inverter left latp, latn and clkd side by side over the latch.
-foreach net {TRIM0 TRIM1 TRIM2} {
-    reach ch2 $net $nend
-    reach ch2 $net:2 $pend
+spine VSS 0.0 {ch4 ch4:3 ch4:4 ch4:5}
+foreach alias {3 4 5} {
+    reach ch4 VSS:$alias -14.0
+    reach ch4 VSS:$alias 14.0
 }
 
 route

@@ -39,6 +39,11 @@ proc place {name type centre bottom w l} {
     return [box values]
 }
 
+# The PT pull-up is short and wide, unlike its pull-down, so that it holds PT at VDD while the
+# top switches are kicked. It is sized here and not in the stage list, because the planted LVS
+# fault patches that list by its text.
+set pmos_size(xppt) {2.4 0.13}
+
 # input, output, NMOS, width, PMOS, width, length
 set stages {
     {SAMPLE PTB xnptb 0.3 xpptb 0.6 0.13}
@@ -66,6 +71,7 @@ set pmos_top 0
 set right 0
 foreach stage $stages {
     lassign $stage input output nname nwidth pname pwidth length
+    if {[info exists pmos_size($pname)]} {lassign $pmos_size($pname) pwidth length}
     set outline [place $pname pmos $centres($nname) $pmos_bottom $pwidth $length]
     set pmos_top [expr {max($pmos_top, [lindex $outline 3])}]
     set right [expr {max($right, [lindex $outline 2])}]

@@ -18,39 +18,39 @@ Every switch pair is driven by one phase and its complement from plain inverters
 
 ## Results
 
-JURIS converts on transistors with the phase drivers, the sampling front end and the trimmed comparator drawn and simulated from their extracted netlists, and juris_dac as its schematic. Its eight DC inputs convert within 1 LSB after trim at tt, slow and fast. The figures below come from `.ci/run` on a clean clone at commit a142f73, on 2026-12-21 (`signoff run` on each configuration in signoff/). Its verdict for signoff/juris.toml was SIGNOFF FAIL, because four rows were unmet without a row in `signoff/pending` and two runs gave no value. Two trim samples (tt sample 3, fast sample 1) stopped on a rounding error in the trim bench's stop time, and convert at fast passed the bench's 40-minute limit. Both were mended after that run (the stop time is written to a millionth of a nanosecond, and convert may take 90 minutes), and the unmet rows were added to `signoff/pending`, but signoff/juris.toml has not been run whole again since. The configurations of the three drawn cells ran in the same CI. "Extracted" means that the drawn cells in the bench were simulated from their extracted netlists.
+JURIS converts on transistors with the phase drivers, the sampling front end and the trimmed comparator drawn and simulated from their extracted netlists, and juris_dac as its schematic. Its eight DC inputs convert within 1 LSB after trim at tt, slow and fast. The figures below come from `signoff run signoff/juris.toml` on 2026-12-21, on the sources of this commit, which ended with every failed item on `signoff/pending` apart from the trim_step_each_code row, met by then and since taken off the list. It took 48 minutes on 8 cores. "Extracted" means that the drawn cells in the bench were simulated from their extracted netlists.
 
-| Row | Limit | Worst | Where | Netlist | Bench, elapsed a run in that CI |
+| Row | Limit | Worst | Where | Netlist | Bench, elapsed a run |
 |---|---|---|---|---|---|
-| convert_typical, code error of eight DC inputs | at most 2 LSB | 1 LSB | tt | extracted core | convert, 35 to 37 min (trim 5 min of it) |
-| dc_codes, the same after trim at every corner | at most 2 LSB | 1 LSB at every corner (fast from a rerun of convert after its limit was raised, 31 min) | tt, slow, fast | extracted core | convert |
-| supply_current | at most 300 uA | 50.2 uA | tt | extracted core | convert |
+| convert_typical, code error of eight DC inputs | at most 2 LSB | 1 LSB | tt | extracted core | convert, 22 to 24 min |
+| dc_codes, the same after trim at every corner | at most 2 LSB | 1 LSB at every corner | tt, slow, fast | extracted core | convert |
+| supply_current | at most 300 uA | 42.8 uA | tt | extracted core | convert |
 | reference_current, reported | none | 18.7 uA | tt | extracted core | convert |
-| offset_untrimmed, 5 samples a corner | within ±30 mV | 9.06 mV (fast sample 1, rerun) | fast, sample 1 | extracted core | trim, 8 to 23 min |
-| trim_step, mean and carry step | 2.0 to 3.0 mV | mean 2.25 to 2.66 mV; carry 1.38 to 3.19 mV, missed at slow (rerun after the stop-time repair: 3.38 mV in tt sample 3, 1.63 mV in fast sample 1) | slow, samples 1 and 4 | extracted core | trim |
-| offset_trimmed, 5 samples a corner | within ±2.0 mV | -1.61 mV (13 samples in the CI run; rerun: tt sample 3 -0.40 mV, fast sample 1 -1.30 mV) | fast, sample 3 | extracted core | trim |
-| offset_trimmed_typical (stretch) | within ±1.0 mV | -0.56 mV (4 of 5 samples) | tt, sample 5 | extracted core | trim |
-| bias_startup | at most 1000 ns | 184 ns | fast | extracted comparator | startup, 1 min |
+| offset_untrimmed, 5 samples a corner | within ±30 mV | 14.7 mV | fast, sample 5 | extracted core | trim, 6 to 11 min a sample |
+| trim_step, mean and carry step | 2.0 to 3.0 mV | mean 2.34 to 2.81 mV; carry 1.81 to 3.19 mV, missed in 6 of 15 samples | slow samples 1 and 5, tt sample 4 | extracted core | trim |
+| offset_trimmed, 5 samples a corner | within ±2.0 mV | -1.70 mV | fast, sample 5 | extracted core | trim |
+| offset_trimmed_typical (stretch) | within ±1.0 mV | -1.42 mV, missed | tt, sample 5 | extracted core | trim |
+| bias_startup | at most 1000 ns | 175 ns | fast | extracted comparator | startup, 1 min |
 | sampled_error | at most 0.88 mV | 0.28 mV | fast | extracted core | sample, 2 min |
-| float_margin (project row) | at least 30 ps | 52 ps | slow | extracted core | sample |
-| comparator_noise, an estimate from .noise | none | 207 uV | fast | extracted comparator | noise, 0.3 min |
-| overlap_qv at the driver's edge, one side | none | 60.1 fF | fast | extracted phase and front end | overlap, 4 to 5 min |
-| overlap_input_charge, one side | none | -27.1 fC | fast | extracted phase and front end | overlap |
-| overlap_reference_charge, one side | none | 27.1 fC | fast | extracted phase and front end | overlap |
-| trim_step_each_code, smallest of 31 steps at -40, 27 and 85 C (project row) | at least 2.0 mV | 1.575 mV, missed | slow, 27 C | extracted comparator | comparator_trim, 12 to 16 min |
-| trim_step_each_code_max, largest of 31 steps (project row) | at most 3.0 mV | 3.69 mV, missed | slow, 27 C | extracted comparator | comparator_trim |
+| float_margin (project row) | at least 30 ps | 48 ps | slow | extracted core | sample |
+| comparator_noise, an estimate from .noise | none | 214 uV | fast | extracted comparator | noise, 0.3 min |
+| overlap_qv at the driver's edge, one side | none | 60.7 fF | fast | extracted phase and front end | overlap, 3 min |
+| overlap_input_charge, one side | none | -27.3 fC | fast | extracted phase and front end | overlap |
+| overlap_reference_charge, one side | none | 27.3 fC | fast | extracted phase and front end | overlap |
+| trim_step_each_code, smallest of 31 steps at -40, 27 and 85 C (project row) | at least 2.0 mV | 2.15 mV | slow, -40 C | extracted comparator | comparator_trim, 9 to 13 min |
+| trim_step_each_code_max, largest of 31 steps (project row) | at most 3.0 mV | 3.125 mV, missed (3.025 mV at tt) | slow, 85 C | extracted comparator | comparator_trim |
 | trim_monotonic (project row) | 1 | 1 | every corner and temperature | extracted comparator | comparator_trim |
 | array_settling and array_settling_p (project rows) | at most 0.25 LSB | 0.0052 LSB | fast | schematic array | dac_settle, 1 min |
 | oxide_peak, over VDD at edges (project rows, four benches) | at most 100 mV | 89.4 mV (reference switches) | fast | as each bench | phase, frontend, dac_settle, comparator |
-| oxide_time, longest over VDD a gate net (project rows) | at most 2 ns | 4.75 ns comparator, 3.79 ns front end, missed | slow | as each bench | frontend 10 min, comparator 9 min |
+| oxide_time, longest over VDD a gate net (project rows) | at most 2 ns | 4.66 ns comparator (intp, intn), missed; 1.93 ns reference switches; 1.25 ns front end | slow | as each bench | frontend 9 min, comparator 7 min |
 | oxide_settled (project rows) | 1 | 1 | every corner | as each bench | |
 | area, reported | none | 32,273 um2 | | drawn cells and the estimated array | area, under 1 s |
 | sndr, sfdr, dnl, model_agreement | | not built | | | the model is not built yet |
 | logic_bench, logic_reset, flow rows | | not built | | | not built yet |
 
-The trim steps of comparator_trim are referred to the comparator input, and those of the trim bench to the converter's input, through the array's attenuation. The convert bench first runs the trim procedure on the reduced array at its corner and sample, prints the code found, and then converts, in this order, positions 1020.5, 3.5, 880.5, 150.5, 700.5, 320.5, 512.5 and 511.5 LSB of full scale, the first right after reset. The trim bench runs on a reduced array (the MSB, the middle bits, the LSB and the dummy, each as one kit cap_cmim with one bit cell of juris_dac) with the drawn front end, phase drivers and comparator. It carries one transient a sample from step to step, and a majority batch runs two steps and repeats their answer when they agree, since the transient has no device noise.
+The trim steps of comparator_trim are referred to the comparator input, and those of the trim bench to the converter's input, through the array's attenuation. The convert bench first runs the trim procedure on the reduced array at its corner and sample, prints the code found, and then converts, in this order, positions 1020.5, 3.5, 880.5, 150.5, 700.5, 320.5, 512.5 and 511.5 LSB of full scale, the first right after reset. The trim bench runs on a reduced array (the MSB, the middle bits, the LSB and the dummy, each as one kit cap_cmim with one bit cell of juris_dac) with the drawn front end, phase drivers and comparator. It carries one transient a sample from step to step, and a majority batch runs two steps and repeats their answer when they agree, since the transient has no device noise. comparator_trim reads the latch 7.6 ns after the clock, since an earlier read caught undecided decisions at slow (doc/failures/comparator-trim-bench-read-window.md).
 
-The CI run took 75 minutes on 8 cores (421 CPU minutes, of which about 110 went to a crossing run beside it), against an aim of 30. The bench ceilings of the time budget (trim at most 3 CPU minutes a sample, convert at most 15 a corner, measured at slow) are missed: one trim sample at slow takes about 12 CPU minutes and convert at slow about 30 (doc/failures/bench-cpu-on-extracted-netlists.md). The faults ran after the other checks: the exchanged PS and PSB labels of juris_phase were caught by LVS in 8 s, and the bit cell's NAND on PS in place of PSB was caught by array_settling_p in 39 s.
+The run took 48 minutes against CI's aim of 30. The bench ceilings of the time budget (trim at most 3 CPU minutes a sample, convert at most 15 a corner, measured at slow) are missed: one trim sample at slow takes about 11 CPU minutes and convert at slow about 23 (doc/failures/bench-cpu-on-extracted-netlists.md). The faults ran after the other checks and both were caught: the exchanged PS and PSB labels of juris_phase by LVS, and the bit cell's NAND on PS in place of PSB by array_settling_p.
 
 ### Drawn cells
 
@@ -58,15 +58,15 @@ Each drawn cell has a configuration of its own, of kind analog, with DRC, LVS, c
 
 | Cell | Area | DRC, LVS | Row on the cell alone | tt | slow | fast |
 |---|---|---|---|---|---|---|
-| juris_phase | 84.6 um2 | clean, match | PT fall to PSB rise, at least 100 ps | 215 ps | 343 ps | 148 ps |
+| juris_phase | 84.6 um2 | clean, match | PT fall to PSB rise, at least 100 ps | 217 ps | 348 ps | 149 ps |
 | juris_frontend | 2,726 um2 | clean, match | tracking error at the end of sampling, at most 0.44 mV | 0.014 mV | 0.002 mV | 0.166 mV |
-| juris_comparator | 15,107 um2 | clean, match | decision time for 0.88 mV about its trip point, at most 3 ns | 2.49 ns | 4.27 ns, missed | 1.75 ns |
+| juris_comparator | 15,107 um2 | clean, match | decision time for 0.88 mV about its trip point, at most 3 ns | 1.93 ns | 3.21 ns, missed | 1.37 ns |
 
-The comparator draws every finger of its wide devices as a device of its own, so that its input pair (ABBA in three wells with dummies) and its StrongARM pairs can be interleaved. Its trim banks alternate intp and intn columns symmetric about the centre line, with 1.34 um units read in from the kit's cmim PCell. The wiring adds 80 to 91 fF to the integrating nodes, and the latch, buffer and ready nets carry 20 to 35 fF each, which is where the decision time and the uneven carry at slow come from (doc/failures/juris_comparator-drawn-*.md). The figures of the cells' rows come from their own configurations in the same CI.
+The comparator draws every finger of its wide devices as a device of its own, so that its input pair (ABBA in three wells with dummies) and its StrongARM pairs can be interleaved. Its trim banks alternate intp and intn columns symmetric about the centre line, with 1.34 um units read in from the kit's cmim PCell. The latch, its buffers, the SR latch and the ready gate form one compact block with a channel of its own, where their nets carry 4 to 15 fF of wiring, and the integrating nodes carry 76 and 91 fF. The decision time is 0.21 ns over its limit at slow after three attempts on the layout and one on the tail current, which met it but pushed the trim step over 3.0 mV (doc/failures/juris_comparator-drawn-decision-time.md). The cells' figures come from `signoff run signoff/juris_phase.toml`, `juris_frontend.toml` and `juris_comparator.toml` on the same sources.
 
 ![The drawn core: juris_phase, juris_frontend and juris_comparator, left to right](doc/juris_core.png)
 
-The picture is made by `make core-png` (layout/render.py) from the built GDS. The crossings of process, supply, temperature and passives that the locked corners do not hold are run by `make crossings`, outside CI, and recorded with every figure in doc/crossings.md. Its run missed bias_startup (1629 ns at ss with bcs passives, 1.08 V and -40 C), the trim step window, the decision time and the oxide durations at some crossings, and those cases are listed in signoff/pending.
+The picture is made by `make core-png` (layout/render.py) from the built GDS. The crossings of process, supply, temperature and passives that the locked corners do not hold are run by `make crossings`, outside CI, and recorded with every figure in doc/crossings.md, which was made at commit 713a448, before the compact latch block, the wider xb2, the PT pull-up and the later latch read of comparator_trim. Its run missed bias_startup (1629 ns at ss with bcs passives, 1.08 V and -40 C), the trim step window, the decision time and the oxide durations at some crossings. Since then only two of its cases were rerun: bias_startup at that crossing gives 102.6 ns (`signoff sim crossings/juris_crossings.toml startup --corner ss_bcs_passives`, doc/failures/juris_comparator-bias-headroom-cold.md), and the front end's oxide span there 1.33 ns. The others are listed in signoff/pending with the figures of that run.
 
 ## Set-up and use
 
