@@ -18,7 +18,7 @@ Every switch pair is driven by one phase and its complement from plain inverters
 
 ## Results
 
-JURIS converts on transistors with the phase drivers, the sampling front end and the trimmed comparator drawn and simulated from their extracted netlists, and juris_dac as its schematic. Its eight DC inputs convert within 1 LSB after trim at tt, slow and fast. The figures below come from `signoff run signoff/juris.toml` on 2026-12-21, on the sources of this commit, which ended with every failed item on `signoff/pending` apart from the trim_step_each_code row, met by then and since taken off the list. It took 48 minutes on 8 cores. "Extracted" means that the drawn cells in the bench were simulated from their extracted netlists.
+JURIS converts on transistors with the phase drivers, the sampling front end and the trimmed comparator drawn and simulated from their extracted netlists, and juris_dac as its schematic. Its eight DC inputs convert within 1 LSB after trim at tt, slow and fast. The figures below come from `signoff run signoff/juris.toml` on 2026-12-21, on the sources of this commit, which ended with every failed item on `signoff/pending` apart from the trim_step_each_code row, met by then and since taken off the list. It took 48 minutes on 8 cores. `.ci/run` on a clean clone of commit e46f1e9 with an empty HOME then gave the same figures in 50 minutes, with SIGNOFF OPEN for signoff/juris.toml and juris_comparator.toml and SIGNOFF PASS for juris_phase.toml and juris_frontend.toml. "Extracted" means that the drawn cells in the bench were simulated from their extracted netlists.
 
 | Row | Limit | Worst | Where | Netlist | Bench, elapsed a run |
 |---|---|---|---|---|---|
@@ -50,7 +50,7 @@ JURIS converts on transistors with the phase drivers, the sampling front end and
 
 The trim steps of comparator_trim are referred to the comparator input, and those of the trim bench to the converter's input, through the array's attenuation. The convert bench first runs the trim procedure on the reduced array at its corner and sample, prints the code found, and then converts, in this order, positions 1020.5, 3.5, 880.5, 150.5, 700.5, 320.5, 512.5 and 511.5 LSB of full scale, the first right after reset. The trim bench runs on a reduced array (the MSB, the middle bits, the LSB and the dummy, each as one kit cap_cmim with one bit cell of juris_dac) with the drawn front end, phase drivers and comparator. It carries one transient a sample from step to step, and a majority batch runs two steps and repeats their answer when they agree, since the transient has no device noise. comparator_trim reads the latch 7.6 ns after the clock, since an earlier read caught undecided decisions at slow (doc/failures/comparator-trim-bench-read-window.md).
 
-The run took 48 minutes against CI's aim of 30. The bench ceilings of the time budget (trim at most 3 CPU minutes a sample, convert at most 15 a corner, measured at slow) are missed: one trim sample at slow takes about 11 CPU minutes and convert at slow about 23 (doc/failures/bench-cpu-on-extracted-netlists.md). The faults ran after the other checks and both were caught: the exchanged PS and PSB labels of juris_phase by LVS, and the bit cell's NAND on PS in place of PSB by array_settling_p.
+The runs took 48 and 50 minutes against CI's aim of 30. The bench ceilings of the time budget (trim at most 3 CPU minutes a sample, convert at most 15 a corner, measured at slow) are missed: one trim sample at slow takes about 11 CPU minutes and convert at slow about 23 (doc/failures/bench-cpu-on-extracted-netlists.md). The faults ran after the other checks and both were caught: the exchanged PS and PSB labels of juris_phase by LVS, and the bit cell's NAND on PS in place of PSB by array_settling_p.
 
 ### Drawn cells
 
@@ -66,7 +66,7 @@ The comparator draws every finger of its wide devices as a device of its own, so
 
 ![The drawn core: juris_phase, juris_frontend and juris_comparator, left to right](doc/juris_core.png)
 
-The picture is made by `make core-png` (layout/render.py) from the built GDS. The crossings of process, supply, temperature and passives that the locked corners do not hold are run by `make crossings`, outside CI, and recorded with every figure in doc/crossings.md, which was made at commit 713a448, before the compact latch block, the wider xb2, the PT pull-up and the later latch read of comparator_trim. Its run missed bias_startup (1629 ns at ss with bcs passives, 1.08 V and -40 C), the trim step window, the decision time and the oxide durations at some crossings. Since then only two of its cases were rerun: bias_startup at that crossing gives 102.6 ns (`signoff sim crossings/juris_crossings.toml startup --corner ss_bcs_passives`, doc/failures/juris_comparator-bias-headroom-cold.md), and the front end's oxide span there 1.33 ns. The others are listed in signoff/pending with the figures of that run.
+The picture is made by `make core-png` (layout/render.py) from the built GDS. The crossings of process, supply, temperature and passives that the locked corners do not hold are run by `make crossings`, outside CI, and recorded with every figure in doc/crossings.md, made at commit e46f1e9. bias_startup, the sampled error, the float margin, the array settling and the decision time hold at every crossing. The trim step window (1.8 mV at ss with bcs passives, 3.125 mV at ss and 85 C), the oxide durations of the comparator and the array's reference switches, and the phase bench at ff, 1.32 V and -40 C, which finds no operating point, are missed and listed in signoff/pending.
 
 ## Set-up and use
 

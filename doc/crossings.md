@@ -2,7 +2,7 @@
 
 # Corner crossings
 
-Each block's shortest bench was run once at each crossing of process, supply, temperature and passives that the locked corners do not hold, by `signoff run crossings/juris_crossings.toml --only spec` on 2026-12-21 at commit 713a448. The figures come from the configured and schematic netlists that the run names, and every row is listed, failures included.
+Each block's shortest bench was run once at each crossing of process, supply, temperature and passives that the locked corners do not hold, by `signoff run crossings/juris_crossings.toml --only spec` on 2026-12-21 at commit e46f1e9. The figures come from the configured and schematic netlists that the run names, and every row is listed, failures included.
 
 | Crossing | Process | VDD (V) | Temperature (C) | Passives |
 |---|---|---|---|---|
@@ -14,27 +14,27 @@ Each block's shortest bench was run once at each crossing of process, supply, te
 
 | Row | Limit | Unit | ss_hot | ff_cold_low | ff_cold_high | ss_bcs_passives | ff_wcs_passives | Result |
 |---|---|---|---|---|---|---|---|---|
-| sampled_error | at most 0.88 | mV | 0.1216 | 0.0719 | 0.0719 | 0.0346 | 0.2446 | pass: 0.2446 mV (at most 0.88) at ff_wcs_passives; 5 values from 0.0346 to 0.2446 |
-| float_margin | at least 30 | ps | 575 | 75 | 158.5 | 45 | 211 | pass: 45 ps (at least 30) at ss_bcs_passives; 5 values from 45 to 575 |
-| bias_startup | at most 1000 | ns | 182.9 | 118.9 | 124.1 | 1629 | 259.2 | fail: 1629.17 ns (at most 1000) at ss_bcs_passives; 5 values from 118.85 to 1629.2, 1 outside |
-| trim_step_each_code | at least 2 | mV | 2.4 | 1.9 | 2.15 | 1.7 | 2.35 | fail: 1.7 mV (at least 2) at ss_bcs_passives; 5 values from 1.7 to 2.4, 2 outside |
-| trim_step_each_code_max | at most 3 | mV | 3.025 | 2.225 | 2.525 | 2.025 | 2.775 | fail: 3.025 mV (at most 3) at ss_hot; 5 values from 2.025 to 3.025, 1 outside |
+| sampled_error | at most 0.88 | mV | 0.1214 | 0.0717 | 0.0717 | 0.0347 | 0.2447 | pass: 0.2447 mV (at most 0.88) at ff_wcs_passives; 5 values from 0.0347 to 0.2447 |
+| float_margin | at least 30 | ps | 592 | 289 | 161 | 41 | 212.9 | pass: 41 ps (at least 30) at ss_bcs_passives; 5 values from 41 to 592 |
+| bias_startup | at most 1000 | ns | 178.2 | 116.8 | 121.6 | 102.6 | 246.1 | pass: 246.116 ns (at most 1000) at ff_wcs_passives; 5 values from 102.58 to 246.12 |
+| trim_step_each_code | at least 2 | mV | 2.75 | 2 | 2.3 | 1.8 | 2.55 | fail: 1.8 mV (at least 2) at ss_bcs_passives; 5 values from 1.8 to 2.75, 1 outside |
+| trim_step_each_code_max | at most 3 | mV | 3.125 | 2.325 | 2.725 | 2.125 | 2.975 | fail: 3.125 mV (at most 3) at ss_hot; 5 values from 2.125 to 3.125, 1 outside |
 | trim_monotonic | at least 1 |  | 1 | 1 | 1 | 1 | 1 | pass: 1 (at least 1) at ss_hot; 5 values from 1 to 1 |
 | array_settling | at most 0.25 | LSB | 9.453e-05 | 4.647e-05 | 8.623e-05 | 1.872e-05 | 0.005162 | pass: 0.005162275 LSB (at most 0.25) at ff_wcs_passives; 5 values from 1.8725e-05 to 0.0051623 |
 | array_settling_p | at most 0.25 | LSB | 0.0001143 | 6.203e-05 | 8.114e-05 | 5.284e-05 | 0.005177 | pass: 0.005177201 LSB (at most 0.25) at ff_wcs_passives; 5 values from 5.2838e-05 to 0.0051772 |
-| decision_time | at most 3 | ns | 3.273 | 2.219 | 1.623 | 3.099 | 2.091 | fail: 3.27308 ns (at most 3) at ss_hot; 5 values from 1.623 to 3.2731, 2 outside |
-| comparator_noise | reported | uV | 159.8 | 131.9 | 149.9 | 116.3 | 204.6 | not run |
-| oxide_peak_phase | at most 100 | mV | 22.27 | 16.97 | 14.35 | 25.99 | 13.87 | pass: 25.99 mV (at most 100) at ss_bcs_passives; 5 values from 13.87 to 25.99 |
-| oxide_time_phase | at most 2 | ns | 0.5394 | 0.3848 | 0.1754 | 0.545 | 0.1581 | pass: 0.545 ns (at most 2) at ss_bcs_passives; 5 values from 0.1581 to 0.545 |
-| oxide_settled_phase | at least 1 |  | 1 | 1 | 1 | 1 | 1 | pass: 1 (at least 1) at ss_hot; 5 values from 1 to 1 |
-| oxide_peak_frontend | at most 100 | mV | 37.53 | 38.41 | 30.78 | 67.01 | 28.19 | pass: 67.01 mV (at most 100) at ss_bcs_passives; 5 values from 28.19 to 67.01 |
-| oxide_time_frontend | at most 2 | ns | 1.954 | 1.136 | 1.022 | 3.42 | 1.04 | fail: 3.4202 ns (at most 2) at ss_bcs_passives; 5 values from 1.0221 to 3.4202, 1 outside |
+| decision_time | at most 3 | ns | 2.606 | 1.803 | 1.33 | 2.464 | 1.709 | pass: 2.60598 ns (at most 3) at ss_hot; 5 values from 1.3296 to 2.606 |
+| comparator_noise | reported | uV | 164.1 | 135.2 | 154.4 | 119.2 | 211.8 | not run |
+| oxide_peak_phase | at most 100 | mV | no value | no value | no value | no value | no value | error: 1 of 5 runs gave no value: at ff_cold_high, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 21 more; see build/signoff/juris_crossings/spec/phase/ff_cold_high/run.log |
+| oxide_time_phase | at most 2 | ns | no value | no value | no value | no value | no value | error: 1 of 5 runs gave no value: at ff_cold_high, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 21 more; see build/signoff/juris_crossings/spec/phase/ff_cold_high/run.log |
+| oxide_settled_phase | at least 1 |  | no value | no value | no value | no value | no value | error: 1 of 5 runs gave no value: at ff_cold_high, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 21 more; see build/signoff/juris_crossings/spec/phase/ff_cold_high/run.log |
+| oxide_peak_frontend | at most 100 | mV | 40.85 | 37.4 | 36.92 | 65.59 | 34.96 | pass: 65.59 mV (at most 100) at ss_bcs_passives; 5 values from 34.96 to 65.59 |
+| oxide_time_frontend | at most 2 | ns | 1.489 | 1.162 | 1.022 | 1.327 | 1.04 | pass: 1.4892 ns (at most 2) at ss_hot; 5 values from 1.0221 to 1.4892 |
 | oxide_settled_frontend | at least 1 |  | 1 | 1 | 1 | 1 | 1 | pass: 1 (at least 1) at ss_hot; 5 values from 1 to 1 |
 | oxide_peak_dac_settle | at most 100 | mV | 67.7 | 61.51 | 83.38 | 82.04 | 92.06 | pass: 92.06 mV (at most 100) at ff_wcs_passives; 5 values from 61.51 to 92.06 |
 | oxide_time_dac_settle | at most 2 | ns | 2.233 | 1.296 | 0.7287 | 1.614 | 1.272 | fail: 2.2326 ns (at most 2) at ss_hot; 5 values from 0.7287 to 2.2326, 1 outside |
 | oxide_settled_dac_settle | at least 1 |  | 1 | 1 | 1 | 1 | 1 | pass: 1 (at least 1) at ss_hot; 5 values from 1 to 1 |
-| oxide_peak_comparator | at most 100 | mV | 48.33 | 37.93 | 42.26 | 76.92 | 37.06 | pass: 76.92 mV (at most 100) at ss_bcs_passives; 5 values from 37.06 to 76.92 |
-| oxide_time_comparator | at most 2 | ns | 4.423 | 1.49 | 0.9812 | 5.371 | 1.278 | fail: 5.3707 ns (at most 2) at ss_bcs_passives; 5 values from 0.9812 to 5.3707, 2 outside |
+| oxide_peak_comparator | at most 100 | mV | 43.99 | 44.66 | 50.41 | 81.63 | 44 | pass: 81.63 mV (at most 100) at ss_bcs_passives; 5 values from 43.99 to 81.63 |
+| oxide_time_comparator | at most 2 | ns | 1.596 | 1.221 | 0.9152 | 5.374 | 1.164 | fail: 5.3738 ns (at most 2) at ss_bcs_passives; 5 values from 0.9152 to 5.3738, 1 outside |
 | oxide_settled_comparator | at least 1 |  | 1 | 1 | 1 | 1 | 1 | pass: 1 (at least 1) at ss_hot; 5 values from 1 to 1 |
 
 Verdict of the run: FAIL.
