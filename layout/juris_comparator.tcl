@@ -218,6 +218,16 @@ proc tap {kind x1 x2 y1 net chan places} {
     }
 }
 
+# Straps that the rows placed since risers index first dropped on one net of one channel
+proc strapped {first chan net} {
+    set places {}
+    foreach r [lrange $::risers $first end] {
+        lassign $r c n x
+        if {$c eq $chan && $n eq $net} { lappend places $x }
+    }
+    return $places
+}
+
 # CHANNELS
 # Tracks are Metal4. A name after a colon is a second track of that net, and a slot that
 # lists several names holds them side by side, each over its own stretch of the channel.
@@ -562,11 +572,7 @@ set align 4
 set nend [row [concat $nlogic $ncentre $nright] $blockx $ybase(nlogic) 0]
 set stack 0.5
 set align ""
-set places {}
-foreach r [lrange $risers $first end] {
-    lassign $r chan net rx
-    if {$chan eq "ch1" && $net eq "VSS"} { lappend places $rx }
-}
+set places [strapped $first ch1 VSS]
 tap p [expr {$nstart - 0.5}] [expr {$nend - 0.5}] [expr {$ybase(nlogic) - 1.5}] VSS ch1 $places
 
 # PMOS ROWS
@@ -580,11 +586,7 @@ for {set k $first} {$k < [llength $risers]} {incr k} {
         lset risers $k 1 $net:2
     }
 }
-set places {}
-foreach r [lrange $risers $first end] {
-    lassign $r chan net rx
-    if {$chan eq "ch3" && $net eq "VDD"} { lappend places $rx }
-}
+set places [strapped $first ch3 VDD]
 rect nwell [expr {$pstart - 1.2}] [expr {$ybase(plogic) - 5.6}] [expr {$pend + 0.2}] [expr {$ybase(plogic) + 1.9}]
 tap n [expr {$pstart - 0.5}] [expr {$pend - 0.5}] [expr {$ybase(plogic) + 1.2}] VDD ch3 $places
 
@@ -595,11 +597,7 @@ set align 1
 set bend [row [concat $plogic $pcentre] $blockx $ybase(block) 1]
 set stack 0.5
 set align ""
-set places {}
-foreach r [lrange $risers $first end] {
-    lassign $r chan net rx
-    if {$chan eq "chv" && $net eq "VDD"} { lappend places $rx }
-}
+set places [strapped $first chv VDD]
 rect nwell [expr {$blockx - 1.2}] [expr {$ybase(block) - 2.6}] [expr {$bend + 0.2}] [expr {$ybase(block) + 1.9}]
 tap n [expr {$blockx - 0.5}] [expr {$bend - 0.5}] [expr {$ybase(block) + 1.2}] VDD chv $places
 
@@ -638,11 +636,7 @@ foreach {well items} $groups {
     set first [llength $risers]
     set start $x
     set x [row $items $x $y 0]
-    set places {}
-    foreach r [lrange $risers $first end] {
-        lassign $r chan net rx
-        if {$chan eq "ch3" && $net eq $well} { lappend places $rx }
-    }
+    set places [strapped $first ch3 $well]
     rect nwell [expr {$start - 1.2}] [expr {$y - 1.9}] [expr {$x - 0.3}] [expr {$y + 10.9}]
     tap n [expr {$start - 0.5}] [expr {$x - 0.75}] [expr {$y - 1.5}] $well ch3 $places
     set x [expr {$x + $gap}]
@@ -719,7 +713,7 @@ spine srcp -1.6 {ch3 ch4}
 spine srcn 1.6 {ch3 ch4}
 # Shared logic nets: each spine sits over the middle of its straps in the left rows, 2 um
 # from the next, since closer spines coupled neighbouring nets by up to 14 fF
-set taken {-58.5 -59.4 -60.0 -60.6 -61.2 -61.8 -62.4 -63.0 -63.6 -64.2 -64.8 -65.4 -66.0}
+set taken [lmap s $spines {lindex $s 1}]
 foreach net [lrange $shared 10 end] {
     set xs {}
     foreach r $risers {
