@@ -17,13 +17,13 @@ NAMES = ([f"cap_{side}_{bit}" for side in "pn" for bit in range(11)]
 
 
 def ideal(vref=0.9, vcm=0.45, top_f=60e-15, step_v=2.5e-3, noise_rms=0.0, seed=1):
-    """Parameters of an ideal converter: binary units, offset zero at trim code 16, no sampled error."""
+    """Parameters of an ideal converter: binary units, offset zero at trim code 16 and rising with the code, no sampled error."""
     params = {}
     for side in "pn":
         for bit in range(11):
             params[f"cap_{side}_{bit}"] = UNIT_F * (1 << bit if bit < 10 else 1)
     params.update(cap_top_p=top_f, cap_top_n=top_f, vrefp=vref, vrefn=0.0, vcm=vcm)
-    params.update({f"offset_{code}": (16 - code) * step_v for code in range(TRIM_CODES)})
+    params.update({f"offset_{code}": (code - 16) * step_v for code in range(TRIM_CODES)})
     params.update(noise_rms=noise_rms, error_0=0.0, error_1=0.0, error_2=0.0, error_3=0.0)
     params.update(track_tau_ns=1.0, track_step_ns=0.25, decision_time_ns=2.0, seed=seed)
     return params

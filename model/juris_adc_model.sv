@@ -63,7 +63,36 @@ module juris_adc_model #(
     $fclose(fd);
     if (found != NAMES) $fatal(1, "juris_adc_model: %s holds %0d parameters, not %0d", PARAMS, found, NAMES);
     if (track_tau <= 0.0 || track_step <= 0.0) $fatal(1, "juris_adc_model: tracking time constant and step must be positive");
+    tabulate();
   end
+
+  // CODE CAPACITANCE
+  // Each side's capacitance of every pattern of the low five and the high six bits, so that
+  // the capacitance switched to VREFP by a code is two lookups. Side 0 is P, side 1 is N.
+  real low_cap [0:1][0:31];
+  real high_cap [0:1][0:63];
+  real total_cap [0:1];
+  real cap_top [0:1];
+
+  task automatic tabulate;
+    for (int side = 0; side < 2; side++) begin
+      for (int pattern = 0; pattern < 64; pattern++) begin
+        if (pattern < 32) low_cap[side][pattern] = 0.0;
+        high_cap[side][pattern] = 0.0;
+        for (int bit_index = 0; bit_index < 6; bit_index++) if (pattern[bit_index]) begin
+          if (pattern < 32 && bit_index < 5) low_cap[side][pattern] += side ? cap_n[bit_index] : cap_p[bit_index];
+          high_cap[side][pattern] += side ? cap_n[bit_index + 5] : cap_p[bit_index + 5];
+        end
+      end
+      total_cap[side] = low_cap[side][31] + high_cap[side][63];
+    end
+    cap_top[0] = cap_top_p;
+    cap_top[1] = cap_top_n;
+  endtask
+
+  function automatic real set_cap(input logic [10:0] data, input integer side);
+    return low_cap[side][data[4:0]] + high_cap[side][data[10:5]];
+  endfunction
 
   // SAMPLING
   // While SAMPLE is high each side's bottom plates follow their input with one time
@@ -75,17 +104,10 @@ module juris_adc_model #(
     return error_poly[0] + differential * (error_poly[1] + differential * (error_poly[2] + differential * error_poly[3]));
   endfunction
 
-  function automatic real plates(input logic [10:0] data, input logic side_n);
-    real charge, total;
-    charge = 0.0;
-    total = 0.0;
-    for (int bit_index = 0; bit_index <= 10; bit_index++) begin
-      real c;
-      c = side_n ? cap_n[bit_index] : cap_p[bit_index];
-      charge += c * (data[bit_index] ? vrefp : vrefn);
-      total += c;
-    end
-    return charge / total;
+  function automatic real plates(input logic [10:0] data, input integer side);
+    real set;
+    set = set_cap(data, side);
+    return (set * vrefp + (total_cap[side] - set) * vrefn) / total_cap[side];
   endfunction
 
   initial begin
@@ -97,8 +119,8 @@ module juris_adc_model #(
 
   always @(posedge sample) begin : track
     real decay;
-    plate_p = plates({1'b0, dp}, 1'b0);
-    plate_n = plates({1'b1, dn}, 1'b1);
+    plate_p = plates({1'b0, dp}, 0);
+    plate_n = plates({1'b1, dn}, 1);
     decay = 1.0 - $exp(-track_step / track_tau);
     while (sample) begin
       #(track_step);
@@ -118,17 +140,11 @@ module juris_adc_model #(
   // Charge on each top plate is fixed when SAMPLE falls, with the top plate at VCM and the
   // bottom plates at the held input. The P side takes DP with its dummy at VREFN, the N side
   // DN with its dummy at VREFP.
-  function automatic real top_plate(input logic [10:0] data, input logic side_n, input real held);
-    real charge, total;
-    charge = 0.0;
-    total = side_n ? cap_top_n : cap_top_p;
-    for (int bit_index = 0; bit_index <= 10; bit_index++) begin
-      real c;
-      c = side_n ? cap_n[bit_index] : cap_p[bit_index];
-      charge += c * ((data[bit_index] ? vrefp : vrefn) - held);
-      total += c;
-    end
-    return vcm + charge / total;
+  function automatic real top_plate(input logic [10:0] data, input integer side, input real held);
+    real set;
+    set = set_cap(data, side);
+    return vcm + (set * vrefp + (total_cap[side] - set) * vrefn - total_cap[side] * held)
+                 / (total_cap[side] + cap_top[side]);
   endfunction
 
   // COMPARATOR
@@ -138,8 +154,8 @@ module juris_adc_model #(
   initial cmp = 1'b0;
 
   always @(posedge cmp_clk) begin
-    top_p = top_plate({1'b0, dp}, 1'b0, held_p);
-    top_n = top_plate({1'b1, dn}, 1'b1, held_n);
+    top_p = top_plate({1'b0, dp}, 0, held_p);
+    top_n = top_plate({1'b1, dn}, 1, held_n);
     noise = noise_rms * $dist_normal(seed, 0, 1000000) / 1.0e6;
     cmp <= #(decision_time) (top_p - top_n + noise <= offset[trim]);
   end
