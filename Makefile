@@ -4,7 +4,7 @@ CONFIG := signoff/juris.toml
 RTL := rtl/juris_sar.sv
 COSIM := benches/cosim/juris_sar_cosim.sv
 
-.PHONY: all setup logic layout core-png test convert signoff crossings clean
+.PHONY: all setup logic layout core-png test convert signoff datasheet crossings clean
 
 JOBS ?= 4
 DRAWN := juris_phase juris_frontend juris_comparator
@@ -52,6 +52,11 @@ convert: $(PYTHON) logic layout
 
 signoff: $(PYTHON) logic layout
 	signoff run $(CONFIG)
+
+# The datasheet's plots and table of rows, from the figures of the last `make signoff`.
+datasheet: $(PYTHON)
+	$(PYTHON) -m juris.plots
+	$(PYTHON) -m juris.datasheet
 
 # Outside CI: each block's shortest bench at the crossings of signoff's corners. The table
 # is written whatever the verdict, and the verdict is kept.
