@@ -59,10 +59,12 @@ def dnl_ok(dnl):
     return bool(np.abs(dnl).max() <= DNL_LIMIT)
 
 
-def array_params(caps):
+def array_params(arrays):
     """Model parameters for a ramp: the arrays measured, no offset, noise or sampled error."""
     params = model.ideal()
-    params.update(caps)
+    for side in "pn":
+        params.update({f"cap_{side}_{bit}": value for bit, value in enumerate(getattr(arrays, side))})
+    params.update(cap_top_p=arrays.top_p, cap_top_n=arrays.top_n)
     params.update(track_tau_ns=1.0, track_step_ns=4.0)  # any settled tracking, since DNL is static
     return params
 
@@ -85,8 +87,7 @@ def ramp(folder, params, vcm):
 
 def main():
     corner = ngspice.corner()
-    caps = model.array_caps(corner)
-    codes = ramp(corner["folder"], array_params(caps), corner["vcm"])
+    codes = ramp(corner["folder"], array_params(model.array_caps(corner)), corner["vcm"])
     dnl, inl = dnl_inl(codes)
     worst = 1 + int(np.argmax(np.abs(dnl)))
     np.savetxt(corner["folder"] / "dnl_inl.txt", np.column_stack([np.arange(1, CODES - 1), dnl, inl]),
