@@ -1,7 +1,7 @@
 import math
 import sys
 
-from . import logic, ngspice, trimbench
+from . import logic, model, ngspice, trimbench
 from .trim import trim
 
 # Mid-code positions of the eight DC inputs, in the order converted. Large
@@ -94,6 +94,20 @@ def deck(corner, inputs, trim_code):
     return "\n".join(lines)
 
 
+def model_codes(corner, trim_code, inputs):
+    """Codes of the real-number model for DC inputs, with parameters from its own block runs at this corner."""
+    params, report = model.block_params(corner, asked=[trim_code])
+    codes = model.run_model(corner["folder"] / "model_convert", params, trim_code, len(inputs), inputs=inputs)
+    return codes, report
+
+
+def model_difference(predicted, codes):
+    """Largest distance between the model's codes and the transistors' codes."""
+    if len(predicted) != len(codes) or not codes:
+        raise ValueError(f"{len(predicted)} model codes for {len(codes)} transistor codes")
+    return max(abs(ours - theirs) for ours, theirs in zip(predicted, codes))
+
+
 def main():
     corner = ngspice.corner()
     inputs = [differential(position) for position in POSITIONS]
@@ -115,6 +129,15 @@ def main():
     # ngspice counts a source's current into its positive node, so the drawn current is negative
     print(f"idd_ua = {-found['idd'] * 1e6:.3f}")
     print(f"iref_ua = {-found['iref'] * 1e6:.3f}")
+
+    # MODEL
+    # The model runs on its own block runs at this corner, with the trim code found above.
+    predicted, report = model_codes(corner, result.code, inputs)
+    for line in report:
+        print(line)
+    for index, (ours, theirs) in enumerate(zip(predicted, codes)):
+        print(f"input {index}: model code {ours:4d}  transistor code {theirs:4d}")
+    print(f"model_diff_lsb = {model_difference(predicted, codes)}")
 
 
 if __name__ == "__main__":
