@@ -37,12 +37,17 @@ def worst_corner(figure):
 
 def plot_spectrum():
     corner = worst_corner("sndr")
-    codes = spectrum.read_codes(RUN / "spectrum" / corner / spectrum.RECORD)
-    result = spectrum.analyse(codes)
+    codes = np.array(spectrum.read_record(RUN / "spectrum" / corner / "spectrum/codes.txt"), dtype=float)
+    sndr, sfdr = spectrum.figures(codes, spectrum.CYCLES)
+    count = len(codes)
+    power = np.abs(np.fft.rfft(codes - codes.mean())) ** 2
+    power[1:(count + 1) // 2] *= 2
+    full_scale = (spectrum.CODES / 2) ** 2 * count ** 2 / 2  # the bin of a full-scale sine
+    frequency = np.arange(len(power)) / count * spectrum.SAMPLE_RATE
     figure, axes = plt.subplots(**FIGURE)
-    axes.plot(result.frequency / 1e6, result.power_dbfs, linewidth=0.6)
+    axes.plot(frequency[1:] / 1e6, 10 * np.log10(power[1:] / full_scale + 1e-30), linewidth=0.6)
     axes.set(xlabel="Frequency (MHz)", ylabel="Power (dBFS)", ylim=(-130, 5),
-             title=f"Model spectrum at {corner}: SNDR {result.sndr_db:.1f} dB, SFDR {result.sfdr_db:.1f} dB")
+             title=f"Model at {corner}, {count} conversions: SNDR {sndr:.1f} dB, SFDR {sfdr:.1f} dB")
     axes.grid(alpha=0.3)
     save(figure, "spectrum.png")
 
@@ -67,11 +72,11 @@ def plot_overlap():
         charges = values_of(log, "charge")
         if len(charges) != 10:
             raise ValueError(f"{log} prints {len(charges)} charges, not 10")
-        drawn = [(charges[2 * index] - charges[2 * index + 1]) * -1e15 for index in range(1, 5)]
+        drawn = [(charges[2 * index] - charges[2 * index + 1]) * 1e15 for index in range(1, 5)]
         left.plot(EDGES_PS, qv, marker="o", label=corner)
         right.plot(EDGES_PS, drawn, marker="o", label=corner)
     left.set(xscale="log", xlabel="Edge time (ps)", ylabel="Qv (fF)")
-    right.set(xscale="log", xlabel="Edge time (ps)", ylabel="Charge from the input (fC)")
+    right.set(xscale="log", xlabel="Edge time (ps)", ylabel="Charge drawn from the input (fC)")
     for axes in (left, right):
         axes.grid(alpha=0.3)
         axes.legend()

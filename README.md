@@ -70,18 +70,18 @@ The picture is made by `make core-png` (layout/render.py) from the built GDS. Th
 
 ## Set-up and use
 
-The project needs `signoff`, the sign-off command installed on the design machines (`signoff help`). Its last line is the verdict, and only SIGNOFF PASS is signed off. ngspice 45 with d_cosim, Icarus and libngspice, Icarus Verilog, Verilator, Magic, Netgen, KLayout, Python 3 and the IHP SG13G2 PDK under `$PDK_ROOT` are also needed.
+The project needs `signoff`, the sign-off command installed on the design machines (`signoff help`). Its last line is the verdict, and only SIGNOFF PASS is signed off. ngspice 45 with d_cosim, Icarus and libngspice, Icarus Verilog, Verilator, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, Magic, Netgen, KLayout, Python 3 and the IHP SG13G2 PDK under `$PDK_ROOT` are also needed.
 
 On a fresh machine two commands do all the set-up:
 
 | Command | What it does |
 |---|---|
 | `make convert` | builds the logic, the layouts and a Python environment, trims the comparator and converts eight DC inputs at typical on transistors, and prints the codes |
-| `make test` | builds the same and passes the tests of the logic, the trim procedure and the measurements |
+| `make test` | builds the same and passes the tests of the logic, the model, the trim procedure and the measurements |
 
-`make convert` exits with signoff's status, which is 1 until the real-number model exists, because the convert bench's model_agreement row has no value yet. The codes are printed either way.
+`make convert` exits with signoff's status, and prints the codes of the transistors and of the model either way.
 
-`make signoff` runs the whole sign-off (`signoff run signoff/juris.toml`), and `.ci/run` is what CI runs on every landing. Items that are not met yet are listed in `signoff/pending`, which CI prints.
+`make signoff` runs the whole sign-off (`signoff run signoff/juris.toml`), and `.ci/run` is what CI runs on every landing. Items that are not met yet are listed in `signoff/pending`, which CI prints. `make datasheet` writes the plots and the table of rows of doc/datasheet.md from the figures of the last `make signoff`.
 
 ## Layout of the repository
 
@@ -90,9 +90,11 @@ On a fresh machine two commands do all the set-up:
 | ip/ | one SPICE subcircuit a block, and juris_adc.spice, which only wires them and holds the wire loads between them |
 | layout/ | one Magic Tcl script a drawn cell, the comparator's trim unit from the kit's PCell, and the core's picture |
 | rtl/ | juris_sar.sv, the sequencer and SAR register |
-| benches/ | ngspice decks, and the d_cosim wrapper of the logic |
-| juris/ | Python: the trim procedure, the command benches and their measurements |
-| tests/ | pytest, with inputs in tests/cases/ |
+| model/ | juris_adc_model.sv, the real-number model of the front end, the arrays and the comparator, and its bench |
+| benches/ | ngspice decks, the d_cosim wrapper of the logic, and the SystemVerilog benches of the logic and the model |
+| flow/ | the OpenROAD flow settings, constraints and reports of juris_sar |
+| juris/ | Python: the trim procedure, the model's block runs, the command benches and their measurements |
+| tests/ | pytest, with inputs in tests/cases/ and the planted faults in tests/faults/ |
 | signoff/ | the converter's configuration, its locked limits, one configuration a drawn cell, and the pending list |
 | crossings/ | the configuration of the corner crossings, run outside CI |
-| doc/ | the design review, the crossings, the core's picture and one note for each design failure in doc/failures/ |
+| doc/ | the datasheet and its plots, the design review, the crossings, the core's picture and one note for each design failure in doc/failures/ |

@@ -44,6 +44,20 @@ VALID     ___________________________________________________|‾‾|___
 
 The trim code is found once in production with the inputs shorted. A binary search from the top bit keeps each bit by the majority of five MSB decisions at mid-scale and ends on the highest code whose offset is not above zero. One closing majority of 31 decisions at code 513 then moves the trim up one code when the residue is more than one LSB below zero. The procedure is juris/trim.py.
 
+## Model
+
+model/juris_adc_model.sv is a real-number model of the front end, both arrays and the comparator, driven by juris_sar itself. Each bench that uses it first runs the blocks at its own corner and writes the parameters (juris/model.py).
+
+| Parameter | Block run |
+|---|---|
+| Each bit's capacitance on both sides, and the array's top-plate parasitic | one-point .ac of both juris_dac arrays, one bottom plate driven at a time, so that mismatch draws of every unit are kept |
+| Top-plate parasitic of the front end and the comparator | .ac of juris_frontend in hold and juris_comparator in reset |
+| Comparator offset at every trim code, and decision time | bisection on the extracted comparator at codes 0, 16, 31 and the code in use, straight lines between |
+| Comparator noise | .noise estimate of the extracted comparator |
+| Sampled error against input, and tracking time constant | nine DC levels over full scale through juris_adc with the arrays lumped, fitted by a cubic |
+
+The model leaves out the sampling (kT/C) noise, about 47 uV differential against 508 uV of quantisation noise, and the front end's dynamic nonlinearity beyond its tracking time constant. The sampled_error row on the transistors bounds the latter. The straight lines between searched trim codes do not hold the carry step from code 15 to 16.
+
 ## Figures
 
 Every row of the specification and of the project is listed below at each corner, with its limit and where its figure comes from. Rows under samples give the worst sample of the corner, the dnl row the share of its 40 samples that met ±0.5 LSB, and rows at three temperatures the worst temperature.
