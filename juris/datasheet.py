@@ -74,13 +74,23 @@ def limit(row):
     return "reported"
 
 
+def corners_of(row):
+    """The corners a row is judged at: its own list, typical alone for samples, or all three."""
+    return row.get("corners") or (["tt"] if row.get("samples") else CORNERS)
+
+
 def cell(row, measured, corner):
-    here = [value for where, value in measured if where == corner or where.startswith(corner + " ")]
+    here = [(where, value) for where, value in measured if re.match(r"[\w-]+", where)[0] == corner]
     if not here:
-        return "" if row.get("corners") and corner not in row["corners"] else "not run"
-    if row.get("statistic") == "mean":
-        return f"{sum(here) / len(here):.3g} of {len(here)}"
-    return f"{worst(row, here):.5g}"
+        return "" if corner not in corners_of(row) else "not run"
+    if row.get("statistic"):
+        # signoff gives the statistic of all samples as one value, with their count in its place
+        where, value = here[0]
+        count = re.search(r"of (\d+) samples", where)
+        if len(here) != 1 or not count:
+            raise ValueError(f"{row['name']}: no single {row['statistic']} of samples at {corner}")
+        return f"{value:.3g} ({row['statistic']} of {count[1]} samples)"
+    return f"{worst(row, [value for _, value in here]):.5g}"
 
 
 def table():

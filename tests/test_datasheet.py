@@ -27,15 +27,17 @@ def test_cells_take_their_corner_and_samples():
     assert [datasheet.cell(WINDOW, measured, corner) for corner in datasheet.CORNERS] == ["3.1", "1.9", "2.5"]
 
 
-def test_a_share_of_samples_is_their_mean():
+def test_a_share_of_samples_is_shown_with_its_count():
     row = {"name": "dnl", "min": 0.95, "statistic": "mean"}
-    measured = [("tt sample 1", 1.0), ("tt sample 2", 0.0), ("tt sample 3", 1.0), ("tt sample 4", 1.0)]
-    assert datasheet.cell(row, measured, "tt") == "0.75 of 4"
+    assert datasheet.cell(row, [("tt, mean of 40 samples", 0.975)], "tt") == "0.975 (mean of 40 samples)"
+    with pytest.raises(ValueError):
+        datasheet.cell(row, [("tt sample 1", 1.0), ("tt sample 2", 0.0)], "tt")
 
 
 def test_a_corner_without_a_value_says_so():
     assert datasheet.cell(LOWEST, [("tt", 60.0)], "slow") == "not run"
     assert datasheet.cell(dict(LOWEST, corners=["tt"]), [("tt", 60.0)], "slow") == ""
+    assert datasheet.cell(dict(LOWEST, samples=40), [("tt, mean of 40 samples", 1.0)], "fast") == ""
 
 
 def test_a_missing_run_fails(tmp_path, monkeypatch):

@@ -18,11 +18,13 @@ Every switch pair is driven by one phase and its complement from plain inverters
 
 ## Results
 
-JURIS converts on transistors with the phase drivers, the sampling front end and the trimmed comparator drawn and simulated from their extracted netlists, and juris_dac as its schematic. Its eight DC inputs convert within 1 LSB after trim at tt, slow and fast. The figures below come from `signoff run signoff/juris.toml` on 2026-12-21, on the sources of this commit, which ended with every failed item on `signoff/pending` apart from the trim_step_each_code row, met by then and since taken off the list. It took 48 minutes on 8 cores. `.ci/run` on a clean clone of commit e46f1e9 with an empty HOME then gave the same figures in 50 minutes, with SIGNOFF OPEN for signoff/juris.toml and juris_comparator.toml and SIGNOFF PASS for juris_phase.toml and juris_frontend.toml. "Extracted" means that the drawn cells in the bench were simulated from their extracted netlists.
+JURIS converts on transistors with the phase drivers, the sampling front end and the trimmed comparator drawn and simulated from their extracted netlists, and juris_dac as its schematic. Its eight DC inputs convert within 1 LSB after trim at tt, slow and fast, and the real-number model, with parameters from block runs at each corner, gives the same codes within 1 LSB. On the model the SNDR of a near-Nyquist sine is 60.7 dB at the worst corner, and all 40 mismatch-sampled arrays keep their DNL within ±0.25 LSB. The logic passes its self-checking bench and reset test, and routes clean with positive slack at slow and fast.
+
+The figures below come from `signoff run signoff/juris.toml` on 2026-12-21, on the sources of this commit, which ended SIGNOFF OPEN with every failed item on `signoff/pending`. It took 70 minutes on 8 cores (452 CPU minutes). "Extracted" means that the drawn cells in the bench were simulated from their extracted netlists. doc/datasheet.md lists every row at every corner from the same run.
 
 | Row | Limit | Worst | Where | Netlist | Bench, elapsed a run |
 |---|---|---|---|---|---|
-| convert_typical, code error of eight DC inputs | at most 2 LSB | 1 LSB | tt | extracted core | convert, 22 to 24 min |
+| convert_typical, code error of eight DC inputs | at most 2 LSB | 1 LSB | tt | extracted core | convert, 33 to 35 min in the whole run |
 | dc_codes, the same after trim at every corner | at most 2 LSB | 1 LSB at every corner | tt, slow, fast | extracted core | convert |
 | supply_current | at most 300 uA | 42.8 uA | tt | extracted core | convert |
 | reference_current, reported | none | 18.7 uA | tt | extracted core | convert |
@@ -42,15 +44,24 @@ JURIS converts on transistors with the phase drivers, the sampling front end and
 | trim_monotonic (project row) | 1 | 1 | every corner and temperature | extracted comparator | comparator_trim |
 | array_settling and array_settling_p (project rows) | at most 0.25 LSB | 0.0052 LSB | fast | schematic array | dac_settle, 1 min |
 | oxide_peak, over VDD at edges (project rows, four benches) | at most 100 mV | 89.4 mV (reference switches) | fast | as each bench | phase, frontend, dac_settle, comparator |
-| oxide_time, longest over VDD a gate net (project rows) | at most 2 ns | 4.66 ns comparator (intp, intn), missed; 1.93 ns reference switches; 1.25 ns front end | slow | as each bench | frontend 9 min, comparator 7 min |
+| oxide_time, longest over VDD a gate net (project rows) | at most 2 ns | 4.66 ns comparator (intp, intn), missed and out of reach after three attempts; 1.93 ns reference switches; 1.25 ns front end | slow | as each bench | frontend 9 min, comparator 7 min |
 | oxide_settled (project rows) | 1 | 1 | every corner | as each bench | |
 | area, reported | none | 32,273 um2 | | drawn cells and the estimated array | area, under 1 s |
-| sndr, sfdr, dnl, model_agreement | | not built | | | the model is not built yet |
-| logic_bench, logic_reset, flow rows | | not built | | | not built yet |
+| sndr, near-Nyquist sine | at least 56 dB | 60.7 dB (61.1 at tt, 61.3 at slow) | fast | model | spectrum, 2 min |
+| sfdr (stretch) | at least 68 dB | 79.7 dB | fast | model | spectrum |
+| dnl, share of 40 mismatch samples within ±0.5 LSB | at least 0.95 | 1.0 (every DNL within 0.25 LSB) | tt, 40 samples | model | linearity, 12 s a sample |
+| model_agreement, model against transistor codes | at most 1 LSB | 1 LSB (0 at slow and fast) | tt | model and extracted core | convert |
+| logic_bench, failed checks | at most 0 | 0 of 2976 | | RTL and model | logic, 2 s |
+| logic_reset, unknown outputs after reset | at most 0 | 0 of 2871 bit checks | | RTL in Icarus | logic |
+| flow_violations | at most 0 | 0 | | logic after the flow | flow, 3 min |
+| flow_setup_slack | at least 0 ns | 0.917 ns | slow | logic after the flow | flow |
+| flow_hold_slack | at least 0 ns | 0.184 ns | fast | logic after the flow | flow |
 
 The trim steps of comparator_trim are referred to the comparator input, and those of the trim bench to the converter's input, through the array's attenuation. The convert bench first runs the trim procedure on the reduced array at its corner and sample, prints the code found, and then converts, in this order, positions 1020.5, 3.5, 880.5, 150.5, 700.5, 320.5, 512.5 and 511.5 LSB of full scale, the first right after reset. The trim bench runs on a reduced array (the MSB, the middle bits, the LSB and the dummy, each as one kit cap_cmim with one bit cell of juris_dac) with the drawn front end, phase drivers and comparator. It carries one transient a sample from step to step, and a majority batch runs two steps and repeats their answer when they agree, since the transient has no device noise. comparator_trim reads the latch 7.6 ns after the clock, since an earlier read caught undecided decisions at slow (doc/failures/comparator-trim-bench-read-window.md).
 
-The runs took 48 and 50 minutes against CI's aim of 30. The bench ceilings of the time budget (trim at most 3 CPU minutes a sample, convert at most 15 a corner, measured at slow) are missed: one trim sample at slow takes about 11 CPU minutes and convert at slow about 23 (doc/failures/bench-cpu-on-extracted-netlists.md). The faults ran after the other checks and both were caught: the exchanged PS and PSB labels of juris_phase by LVS, and the bit cell's NAND on PS in place of PSB by array_settling_p.
+The run took 70 minutes against CI's aim of 30, and the bench ceilings of the time budget (trim at most 3 CPU minutes a sample, convert at most 15 a corner) are missed: one trim sample at slow takes about 11 CPU minutes and convert 24 to 26 CPU minutes a corner alone (33 to 35 minutes under the load of the whole run), of which about 2 are the model's block runs (doc/failures/bench-cpu-on-extracted-netlists.md). The faults ran after the other checks and all four were caught: the exchanged PS and PSB labels of juris_phase by LVS, the bit cell's NAND on PS in place of PSB by array_settling_p, bit 8 of the arrays built from the 128-unit group by dnl (0 of 40 samples within ±0.5 LSB), and the trial code preset in cycle 2 in place of cycle 1 by logic_bench (70 failed checks).
+
+The trim procedure on the model, with 0.35 mV rms of comparator noise and a mismatch-sampled array, leaves every one of eleven known offsets from -29 to +28.4 mV within ±1.6 mV (tests/test_model_trim.py, table in doc/datasheet.md). The carry step of the trim bench spreads from 1.81 to 3.19 mV, while the comparator alone under mismatch keeps it within 2.45 to 2.8 mV at tt. The trim bench's offset searches depend on the decisions before them by up to 0.56 mV, which accounts for much of the spread (doc/failures/trim-carry-spread-with-mismatch.md). No fix has been tried.
 
 ### Drawn cells
 

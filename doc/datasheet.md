@@ -44,6 +44,36 @@ VALID     ___________________________________________________|‾‾|___
 
 The trim code is found once in production with the inputs shorted. A binary search from the top bit keeps each bit by the majority of five MSB decisions at mid-scale and ends on the highest code whose offset is not above zero. One closing majority of 31 decisions at code 513 then moves the trim up one code when the residue is more than one LSB below zero. The procedure is juris/trim.py.
 
+On the model, with 0.35 mV rms of comparator noise and an array whose every unit is drawn with the kit's cap_cmim mismatch, the procedure leaves every residue of the cases in tests/cases/model_trim_offsets.txt within ±1.6 mV (`build/venv/bin/python -m juris.modeltrim`, also run by tests/test_model_trim.py). The residue is the input at which the decision at mid-scale flips, so it holds the array's mismatch as well.
+
+| Case | Offset at code 16 | Step | Trim code | Residue |
+|---|---|---|---|---|
+| neg_large | -29.00 mV | 2.50 mV | 5 | -1.578 mV |
+| neg_mid | -14.70 mV | 2.30 mV | 10 | -0.900 mV |
+| neg_small | -3.10 mV | 2.80 mV | 15 | -0.272 mV |
+| neg_half | -1.20 mV | 2.00 mV | 16 | -1.450 mV |
+| zero | 0.00 mV | 2.50 mV | 16 | -0.186 mV |
+| pos_half | +1.25 mV | 3.00 mV | 17 | -1.559 mV |
+| pos_small | +4.60 mV | 2.20 mV | 18 | +0.302 mV |
+| pos_mid | +17.90 mV | 2.70 mV | 23 | -1.041 mV |
+| pos_large | +28.40 mV | 2.50 mV | 27 | +0.729 mV |
+| narrow | +8.00 mV | 2.00 mV | 20 | +0.107 mV |
+| wide | -8.00 mV | 3.00 mV | 14 | -1.553 mV |
+
+## Logic
+
+juris_sar is synthesised and placed and routed by the kit's stock OpenROAD flow (flow/config.mk, `build/venv/bin/python -m juris.flow`). It is timed at the platform's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty with a 5% derate on every delay. The constraints are in flow/constraint.sdc.
+
+| Port | Constraint |
+|---|---|
+| clk | 64 MHz |
+| cmp_clk | generated clock through the gate alone, which leaves the block |
+| cmp | arrives 4.0 ns after cmp_clk rises (3 ns decision and 1 ns for the latch and wire) |
+| sample, dp, dn | settle within 2 ns of the falling edge of clk |
+| rst_n, code, valid | 20% of the period |
+
+The enable of the AND gate that makes cmp_clk is not checked by OpenSTA, since nothing inside the block is clocked by cmp_clk. The report script adds a setup and a hold check on it at both corners. The flow's own hold repair does not see those checks.
+
 ## Model
 
 model/juris_adc_model.sv is a real-number model of the front end, both arrays and the comparator, driven by juris_sar itself. Each bench that uses it first runs the blocks at its own corner and writes the parameters (juris/model.py).
@@ -60,9 +90,55 @@ The model leaves out the sampling (kT/C) noise, about 47 uV differential against
 
 ## Figures
 
-Every row of the specification and of the project is listed below at each corner, with its limit and where its figure comes from. Rows under samples give the worst sample of the corner, the dnl row the share of its 40 samples that met ±0.5 LSB, and rows at three temperatures the worst temperature.
+Every row of the specification and of the project is listed below at each corner, with its limit and where its figure comes from. The figures come from `signoff run signoff/juris.toml` on 2026-12-21, on the sources of this commit (70 minutes on 8 cores). Rows that miss their limit are listed in signoff/pending with their reasons: trim_step, trim_step_each_code_max and oxide_time_comparator, the last out of reach after three recorded attempts. Rows under samples give the worst sample of the corner, the dnl row the share of its 40 samples that met ±0.5 LSB, and rows at three temperatures the worst temperature.
 
 <!-- Rows below are written by `make datasheet` from build/signoff/juris/spec/values.csv. -->
+
+| Row | Limit | tt | slow | fast | Figure from |
+|---|---|---|---|---|---|
+| convert_typical | at most 2 LSB | 1 |  |  | transistors, drawn cells extracted, array schematic |
+| dc_codes | at most 2 LSB | 1 | 1 | 1 | transistors, drawn cells extracted, array schematic |
+| offset_untrimmed | -30 to 30 mV | 13.312 | 10.312 | 14.688 | transistors, drawn cells extracted, reduced array |
+| trim_step | 2 to 3 mV | 3.1875 | 1.8125 | 1.9375 | transistors, drawn cells extracted, reduced array |
+| offset_trimmed | -2 to 2 mV | -1.4173 | 0.6411 | -1.7016 | transistors, drawn cells extracted, reduced array |
+| offset_trimmed_typical (stretch) | -1 to 1 mV | -1.4173 |  |  | transistors, drawn cells extracted, reduced array |
+| bias_startup | at most 1000 ns | 145.64 | 130.8 | 174.82 | extracted comparator |
+| sampled_error | at most 0.88 mV | 0.0972 | 0.0299 | 0.2836 | transistors, drawn cells extracted, array schematic |
+| sndr | at least 56 dB | 61.098 | 61.258 | 60.716 | model, parameters from block runs at the corner |
+| sfdr (stretch) | at least 68 dB | 81.113 | 82.993 | 79.741 | model, parameters from block runs at the corner |
+| dnl | at least 0.95 | 1 (mean of 40 samples) |  |  | model, array from a .ac of juris_dac under mismatch |
+| model_agreement | at most 1 LSB | 1 | 0 | 0 | model against the transistor codes of convert |
+| supply_current | at most 300 uA | 42.773 |  |  | transistors, drawn cells extracted, array schematic |
+| reference_current (stretch) | reported | 18.695 |  |  | transistors, drawn cells extracted, array schematic |
+| comparator_noise (stretch) | reported | 164.33 | 119.25 | 213.87 | extracted comparator, .noise estimate |
+| overlap_qv (stretch) | reported | 41.856 | 25.648 | 60.655 | transistors, phase and front end extracted, array schematic |
+| overlap_input_charge (stretch) | reported | -18.835 | -11.542 | -27.295 | transistors, phase and front end extracted, array schematic |
+| overlap_reference_charge (stretch) | reported | 18.835 | 11.542 | 27.295 | transistors, phase and front end extracted, array schematic |
+| area (stretch) | reported | 32273 |  |  | drawn cells and the estimated array |
+| logic_bench | at most 0 | 0 |  |  | RTL and model in Icarus |
+| logic_reset | at most 0 | 0 |  |  | RTL and model in Icarus |
+| flow_violations | at most 0 | 0 |  |  | logic after the OpenROAD flow |
+| flow_setup_slack | at least 0 ns | 0.917 |  |  | logic after the OpenROAD flow |
+| flow_hold_slack | at least 0 ns | 0.1839 |  |  | logic after the OpenROAD flow |
+| float_margin | at least 30 ps | 278.7 | 48 | 212.9 | transistors, drawn cells extracted, array schematic |
+| trim_step_each_code | at least 2 mV | 2.45 | 2.15 | 2.3 | extracted comparator |
+| trim_step_each_code_max | at most 3 mV | 3.025 | 3.125 | 2.775 | extracted comparator |
+| trim_monotonic | at least 1 | 1 | 1 | 1 | extracted comparator |
+| array_settling | at most 0.25 LSB | 6.1082e-05 | 2.6817e-05 | 0.0051569 | schematic array |
+| array_settling_p | at most 0.25 LSB | 8.3682e-05 | 5.7829e-05 | 0.0051687 | schematic array |
+| oxide_peak_phase | at most 100 mV | 17.86 | 25.32 | 12.6 | extracted phase drivers |
+| oxide_time_phase | at most 2 ns | 0.2135 | 0.5497 | 0.1293 | extracted phase drivers |
+| oxide_settled_phase | at least 1 | 1 | 1 | 1 | extracted phase drivers |
+| oxide_peak_frontend | at most 100 mV | 39.37 | 63.83 | 34.95 | extracted front end |
+| oxide_time_frontend | at most 2 ns | 1.0355 | 1.2492 | 1.04 | extracted front end |
+| oxide_settled_frontend | at least 1 | 1 | 1 | 1 | extracted front end |
+| oxide_peak_dac_settle | at most 100 mV | 69.04 | 82.04 | 89.37 | schematic array |
+| oxide_time_dac_settle | at most 2 ns | 1.2105 | 1.9252 | 1.0273 | schematic array |
+| oxide_settled_dac_settle | at least 1 | 1 | 1 | 1 | schematic array |
+| oxide_peak_comparator | at most 100 mV | 47.39 | 81.97 | 44.24 | extracted comparator |
+| oxide_time_comparator | at most 2 ns | 1.1955 | 4.6585 | 0.8405 | extracted comparator |
+| oxide_settled_comparator | at least 1 | 1 | 1 | 1 | extracted comparator |
+
 <!-- End of the written rows. -->
 
 ## Plots

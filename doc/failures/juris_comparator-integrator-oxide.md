@@ -36,35 +36,7 @@ An NMOS gated by tailon, in series with one gated by clkd, on each node. Pulling
 | 0.3/1 um on srcp, srcn | 0.96 ns | 1.93, 1.91 ns | | 1040 fC |
 | 0.3/2 um on srcp, srcn | 1.44 ns | 1.78, 1.75 ns | | 979 fC |
 
-### 2. A weak bleed on each integrator, gated by tailon alone
-
-One NMOS, intp or intn to VSS, gated by tailon. It needs no clocked device: during the reset the reset switches already hold the same nodes, and at the start of a cycle tailon falls below the NMOS threshold before the reset is released. Screened at 0.15/1 um, it gives spans of 1.38 ns on intp and intn and 1.78 ns and 1.74 ns on latn and latp, a peak of 22.9 mV on the integrators and 969 fC. With the devices and no extra wiring, the decide deck gives 3.224 ns at slow.
-
-We drew it in the resistor area above ch4, turned down onto the intp, intn, tailon and VSS tracks, with a substrate tap. At 0.15/1 um the kit generator's gate contact failed Cnt.d, M1.a and M1.b, and LU.b failed without the tap. LVS matched. The drop of intp lengthened its ch4 track, so intp gained 2.6 fF, intn 1.0 fF and tailon 3.3 fF. `signoff run signoff/juris_comparator.toml -j 2` gave a decision time of 3.245 ns at slow, and the trip point moved from -7.49 mV to -6.49 mV.
-
-### 3. The same bleed at 0.3/1 um over the existing tracks
-
-The devices were redrawn at 0.3/1 um, which the generator draws cleanly. Each drain sits over the ch4 track that its node already has, and the source goes to a tap of its own. intp gains 1.25 fF, intn 1.0 fF and tailon 3.4 fF. `signoff run signoff/juris_comparator.toml -j 2` passes DRC and LVS. `signoff sim signoff/juris.toml comparator --corner slow` then meets the row:
-
-| Figure at slow | As drawn | Attempt 3 |
-|---|---|---|
-| oxide_over_ns | 4.66 ns (intn) | 1.89 ns (latn) |
-| intp, intn span | 4.66 ns | 1.01 ns |
-| latn, latp span | 1.76 ns, 1.74 ns | 1.89 ns, 1.81 ns |
-| oxide_over_mv | 82.0 mV (intn) | 51.9 mV (clkd) |
-| idd_ua | 42.16 uA | 42.83 uA |
-| tdec_ns of this bench | 2.87 ns | 2.91 ns |
-| decisions_ok | 1 | 1 |
-
-The decision time got worse at every corner:
-
-| Corner | As drawn | Attempt 3 |
-|---|---|---|
-| tt | 1.933 ns | 1.968 ns |
-| slow | 3.212 ns | 3.256 ns |
-| fast | 1.367 ns | 1.403 ns |
-
-The tt figure as drawn comes from the tt decide deck run on the netlist as drawn. The decide deck at slow split the loss. With the gates of the two devices tied to VSS it gives 3.232 ns, so the extra wiring and junctions on intp and intn cost 20 ps and the gate load on tailon cost 24 ps. The load slows the fall of tailon at the start of each cycle, so the tails start later. Doubling xtonn1, the CLKC device of the tail-enable stack, in the same netlist got back 29 ps of the 44 ps, to 3.227 ns. That was screened only and not drawn. latn also stays over VDD 0.13 ns longer, since it overshoots while the slower integrators rise, and it is within 0.11 ns of the limit.
+The second and third attempts are in juris_comparator-integrator-oxide-bleed.md and juris_comparator-integrator-oxide-wide-bleed.md.
 
 ## Status
 
