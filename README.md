@@ -20,7 +20,7 @@ Every switch pair is driven by one phase and its complement from plain inverters
 
 JURIS converts on transistors with the phase drivers, the sampling front end and the trimmed comparator drawn and simulated from their extracted netlists, and juris_dac as its schematic. Its eight DC inputs convert within 1 LSB after trim at tt, slow and fast, and the real-number model, with parameters from block runs at each corner, gives the same codes within 1 LSB. On the model the SNDR of a near-Nyquist sine is 60.7 dB at the worst corner, and all 40 mismatch-sampled arrays keep their DNL within ±0.25 LSB. The logic passes its self-checking bench and reset test, and routes clean with positive slack at slow and fast.
 
-The figures below come from `signoff run signoff/juris.toml` on 2026-12-21, on the sources of this commit, which ended SIGNOFF OPEN with every failed item on `signoff/pending`. It took 70 minutes on 8 cores (452 CPU minutes). "Extracted" means that the drawn cells in the bench were simulated from their extracted netlists. doc/datasheet.md lists every row at every corner from the same run.
+The figures below come from `signoff run signoff/juris.toml` on 2026-12-21, on the sources of this commit, which ended SIGNOFF OPEN with every failed item on `signoff/pending`. It took 70 minutes on 8 cores (452 CPU minutes). `.ci/run` on a clean clone of commit 8d2a06d with an empty HOME then exited 0 in 68 minutes with an identical values.csv, with SIGNOFF OPEN for signoff/juris.toml and juris_comparator.toml and SIGNOFF PASS for juris_phase.toml and juris_frontend.toml, and 406 tests passed. "Extracted" means that the drawn cells in the bench were simulated from their extracted netlists. doc/datasheet.md lists every row at every corner from the same run.
 
 | Row | Limit | Worst | Where | Netlist | Bench, elapsed a run |
 |---|---|---|---|---|---|
@@ -59,7 +59,7 @@ The figures below come from `signoff run signoff/juris.toml` on 2026-12-21, on t
 
 The trim steps of comparator_trim are referred to the comparator input, and those of the trim bench to the converter's input, through the array's attenuation. The convert bench first runs the trim procedure on the reduced array at its corner and sample, prints the code found, and then converts, in this order, positions 1020.5, 3.5, 880.5, 150.5, 700.5, 320.5, 512.5 and 511.5 LSB of full scale, the first right after reset. The trim bench runs on a reduced array (the MSB, the middle bits, the LSB and the dummy, each as one kit cap_cmim with one bit cell of juris_dac) with the drawn front end, phase drivers and comparator. It carries one transient a sample from step to step, and a majority batch runs two steps and repeats their answer when they agree, since the transient has no device noise. comparator_trim reads the latch 7.6 ns after the clock, since an earlier read caught undecided decisions at slow (doc/failures/comparator-trim-bench-read-window.md).
 
-The run took 70 minutes against CI's aim of 30, and the bench ceilings of the time budget (trim at most 3 CPU minutes a sample, convert at most 15 a corner) are missed: one trim sample at slow takes about 11 CPU minutes and convert 24 to 26 CPU minutes a corner alone (33 to 35 minutes under the load of the whole run), of which about 2 are the model's block runs (doc/failures/bench-cpu-on-extracted-netlists.md). The faults ran after the other checks and all four were caught: the exchanged PS and PSB labels of juris_phase by LVS, the bit cell's NAND on PS in place of PSB by array_settling_p, bit 8 of the arrays built from the 128-unit group by dnl (0 of 40 samples within ±0.5 LSB), and the trial code preset in cycle 2 in place of cycle 1 by logic_bench (70 failed checks).
+The runs took 70 and 68 minutes against CI's aim of 30, and the bench ceilings of the time budget (trim at most 3 CPU minutes a sample, convert at most 15 a corner) are missed: one trim sample at slow takes about 11 CPU minutes and convert 24 to 26 CPU minutes a corner alone (33 to 35 minutes under the load of the whole run), of which about 2 are the model's block runs (doc/failures/bench-cpu-on-extracted-netlists.md). The faults ran after the other checks and all four were caught: the exchanged PS and PSB labels of juris_phase by LVS, the bit cell's NAND on PS in place of PSB by array_settling_p, bit 8 of the arrays built from the 128-unit group by dnl (0 of 40 samples within ±0.5 LSB), and the trial code preset in cycle 2 in place of cycle 1 by logic_bench (70 failed checks).
 
 The trim procedure on the model, with 0.35 mV rms of comparator noise and a mismatch-sampled array, leaves every one of eleven known offsets from -29 to +28.4 mV within ±1.6 mV (tests/test_model_trim.py, table in doc/datasheet.md). The carry step of the trim bench spreads from 1.81 to 3.19 mV, while the comparator alone under mismatch keeps it within 2.45 to 2.8 mV at tt. The trim bench's offset searches depend on the decisions before them by up to 0.56 mV, which accounts for much of the spread (doc/failures/trim-carry-spread-with-mismatch.md). No fix has been tried.
 

@@ -90,7 +90,7 @@ The model leaves out the sampling (kT/C) noise, about 47 uV differential against
 
 ## Figures
 
-Every row of the specification and of the project is listed below at each corner, with its limit and where its figure comes from. The figures come from `signoff run signoff/juris.toml` on 2026-12-21, on the sources of this commit (70 minutes on 8 cores). Rows that miss their limit are listed in signoff/pending with their reasons: trim_step, trim_step_each_code_max and oxide_time_comparator, the last out of reach after three recorded attempts. Rows under samples give the worst sample of the corner, the dnl row the share of its 40 samples that met ±0.5 LSB, and rows at three temperatures the worst temperature.
+Every row of the specification and of the project is listed below at each corner, with its limit and where its figure comes from. The figures come from `signoff run signoff/juris.toml` on 2026-12-21, on the sources of this commit (70 minutes on 8 cores). `.ci/run` on a clean clone of commit 8d2a06d gave an identical values.csv. Rows that miss their limit are listed in signoff/pending with their reasons: trim_step, trim_step_each_code_max and oxide_time_comparator, the last out of reach after three recorded attempts. Rows under samples give the worst sample of the corner, the dnl row the share of its 40 samples that met ±0.5 LSB, and rows at three temperatures the worst temperature.
 
 <!-- Rows below are written by `make datasheet` from build/signoff/juris/spec/values.csv. -->
 
