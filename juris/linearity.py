@@ -73,11 +73,8 @@ def ramp(folder, params, vcm):
     """Run the ramp through juris_sar and the model and return its codes."""
     model.write_params(folder / "juris_adc_model.params", params)
     target = model.compile_model(folder, [BENCH], name="juris_ramp_tb.vvp")
-    done = subprocess.run(["vvp", "-n", str(target), f"+hits={HITS}", f"+overrange={OVERRANGE}", f"+vcm={vcm}"],
-                          cwd=folder, capture_output=True, text=True, timeout=RUN_SECONDS)
-    (folder / "juris_ramp_tb.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or "FATAL" in done.stdout + done.stderr:
-        raise ngspice.SimulationError(f"the ramp failed; see {folder / 'juris_ramp_tb.log'}")
+    model.run_vvp(folder, target, [f"+hits={HITS}", f"+overrange={OVERRANGE}", f"+vcm={vcm}"],
+                  log="juris_ramp_tb.log", timeout=RUN_SECONDS)
     codes = read_codes(folder / "codes.txt")
     expected = (CODES + 2 * OVERRANGE) * HITS
     if len(codes) != expected:

@@ -524,11 +524,17 @@ def run_model(folder, params, trim_code, count, inputs=None, sine=None):
             raise ValueError(f"{len(inputs)} inputs for {count} conversions")
         (folder / "inputs.txt").write_text("".join(f"{volts:.9e}\n" for volts in inputs))
         arguments.append("+inputs=inputs.txt")
-    done = subprocess.run(["vvp", "-n", program.name, *arguments], cwd=folder, capture_output=True, text=True)
-    (folder / "vvp.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or "FATAL" in done.stdout.upper() + done.stderr.upper():
-        raise ngspice.SimulationError(f"{folder / 'vvp.log'}: the model run failed")
+    run_vvp(folder, program, arguments)
     return read_codes(folder / "codes.txt", count)
+
+
+def run_vvp(folder, program, arguments, log="vvp.log", timeout=None):
+    """Run a compiled model bench in its folder, keep its log there, and fail on an error or a $fatal."""
+    command = ["vvp", "-n", str(Path(program).resolve()), *arguments]
+    done = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=timeout)
+    (Path(folder) / log).write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or "FATAL" in done.stdout.upper() + done.stderr.upper():
+        raise ngspice.SimulationError(f"{Path(folder) / log}: the model run failed")
 
 
 def read_codes(path, count):

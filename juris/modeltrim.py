@@ -53,14 +53,13 @@ class ModelBench:
     """Decisions of the model with shorted inputs; every call draws fresh noise."""
 
     def __init__(self, values, folder):
-        self.folder, self.calls = Path(folder), 0
+        self.folder = Path(folder)
         self.values = dict(values)
         self.seeds = np.random.default_rng(values["seed"])
         self.target = self.folder / "juris_trim_tb.vvp"
         subprocess.run(["iverilog", "-g2012", "-o", str(self.target), str(BENCH), str(model.MODEL)], check=True)
 
     def __call__(self, trim_code, dac_code, count, input_v=0.0):
-        self.calls += 1
         # Verilog's generator gives nearly the same first draws for neighbouring seeds, so
         # each call takes a well-mixed seed.
         self.values["seed"] = int(self.seeds.integers(1, 2**31 - 1))

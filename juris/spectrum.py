@@ -83,8 +83,7 @@ def main():
     trim_code = model.best_trim(params)
     before = model.child_seconds()
     codes = model.run_model(folder / "spectrum", params, trim_code, CONVERSIONS, sine=(AMPLITUDE, frequency, PHASE))
-    record = folder / "spectrum" / "codes.txt"
-    sndr, sfdr = figures(read_record(record), CYCLES)
+    sndr, sfdr = figures(codes, CYCLES)
     print(f"model run: {CONVERSIONS} conversions at trim code {trim_code}, {frequency / 1e6:.5f} MHz, "
           f"{AMPLITUDE:.4f} V peak, codes {min(codes)} to {max(codes)}, "
           f"{model.child_seconds() - before:.1f} s CPU")

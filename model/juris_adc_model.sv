@@ -18,7 +18,7 @@ module juris_adc_model #(
   // appear, since a missing capacitor or offset would silently read as zero.
   real cap_p [0:10];           // F, bit 10 is the dummy
   real cap_n [0:10];
-  real cap_top_p, cap_top_n;   // F, top-plate parasitic to ground
+  real cap_top [0:1];          // F, top-plate parasitic to ground, P then N
   real vrefp, vrefn, vcm;      // V
   real offset [0:31];          // V, comparator input offset at each trim code
   real noise_rms;              // V, comparator input-referred noise
@@ -45,8 +45,8 @@ module juris_adc_model #(
         else if ($sscanf(name, "cap_n_%d", index) == 1 && index >= 0 && index <= 10) cap_n[index] = value;
         else if ($sscanf(name, "offset_%d", index) == 1 && index >= 0 && index <= 31) offset[index] = value;
         else if ($sscanf(name, "error_%d", index) == 1 && index >= 0 && index <= 3) error_poly[index] = value;
-        else if (name == "cap_top_p") cap_top_p = value;
-        else if (name == "cap_top_n") cap_top_n = value;
+        else if (name == "cap_top_p") cap_top[0] = value;
+        else if (name == "cap_top_n") cap_top[1] = value;
         else if (name == "vrefp") vrefp = value;
         else if (name == "vrefn") vrefn = value;
         else if (name == "vcm") vcm = value;
@@ -72,7 +72,6 @@ module juris_adc_model #(
   real low_cap [0:1][0:31];
   real high_cap [0:1][0:63];
   real total_cap [0:1];
-  real cap_top [0:1];
 
   task automatic tabulate;
     for (int side = 0; side < 2; side++) begin
@@ -86,8 +85,6 @@ module juris_adc_model #(
       end
       total_cap[side] = low_cap[side][31] + high_cap[side][63];
     end
-    cap_top[0] = cap_top_p;
-    cap_top[1] = cap_top_n;
   endtask
 
   function automatic real set_cap(input logic [10:0] data, input integer side);
