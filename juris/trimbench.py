@@ -63,7 +63,7 @@ def frontend_ports(side):
     return " ".join(names[plate] for plate in reversed(range(11)))
 
 
-def deck(corner):
+def deck(corner, reltol=None, saves=("outp", "rdy"), extra=()):
     """The reduced converter, clocked in steps of STEP_CYCLES; inputs, trim and data are DC sources that each step alters."""
     vdd, vcm = corner["vdd"], corner["vcm"]
     period = STEP_CYCLES * PERIOD
@@ -71,6 +71,7 @@ def deck(corner):
         "* JURIS sample-and-compare steps on a reduced array",
         f'.include "{corner["header"]}"',
         f'.include "{corner["netlist"]}"',
+        *([f".option reltol={reltol:g}"] if reltol else []),
         "",
         *logic.supply_lines(vdd, corner["vref"], vcm),
         "",
@@ -97,7 +98,8 @@ def deck(corner):
         *load_lines("p", MID_SCALE, vdd),
         *load_lines("n", MID_SCALE, vdd),
         "",
-        ".save outp rdy",
+        *extra,
+        f".save {' '.join(saves)}",
         ".end",
         "",
     ])
@@ -106,9 +108,9 @@ def deck(corner):
 class Bench:
     """Decisions of the transistors, one transient for the whole bench, carried on from step to step."""
 
-    def __init__(self, corner):
-        self.corner, self.steps = corner, 0
-        self.session = ngspice.Session(deck(corner), corner["folder"] / "runs", "steps")
+    def __init__(self, corner, reltol=None, saves=("outp", "rdy"), extra=()):
+        self.corner, self.steps, self.start = corner, 0, None
+        self.session = ngspice.Session(deck(corner, reltol, saves, extra), corner["folder"] / "runs", "steps")
 
     def apply(self, trim_code, dac_code, input_mv):
         vdd, vcm = self.corner["vdd"], self.corner["vcm"]
@@ -120,19 +122,20 @@ class Bench:
             for name, *_ in GROUPS:
                 self.session.alter(f"v{side}_{name}_data", vdd if group_data(name, dac_code, side) else 0)
 
+    def step(self, trim_code, dac_code, input_mv):
+        """One sample-and-compare step, True where OUTP is high; start holds its first instant in ns."""
+        self.apply(trim_code, dac_code, input_mv)
+        self.start = FIRST_STEP + self.steps * STEP_CYCLES * PERIOD
+        self.session.run_to(self.start + READ * PERIOD)
+        times = self.session.vector("time")
+        ready = self.session.vector("rdy")
+        window = [level for time, level in zip(times, ready) if time * 1e9 >= self.start + FIRE * PERIOD]
+        self.steps += 1
+        return decisions({"out_0": self.session.vector("outp")[-1], "ready_0": max(window, default=0.0)},
+                         1, self.corner["vdd"])[0]
+
     def compare(self, trim_code, dac_code, inputs_mv):
-        answers = []
-        for input_mv in inputs_mv:
-            self.apply(trim_code, dac_code, input_mv)
-            start = FIRST_STEP + self.steps * STEP_CYCLES * PERIOD
-            self.session.run_to(start + READ * PERIOD)
-            times = self.session.vector("time")
-            ready = self.session.vector("rdy")
-            window = [level for time, level in zip(times, ready) if time * 1e9 >= start + FIRE * PERIOD]
-            answers += decisions({"out_0": self.session.vector("outp")[-1], "ready_0": max(window, default=0.0)},
-                                 1, self.corner["vdd"])
-            self.steps += 1
-        return answers
+        return [self.step(trim_code, dac_code, input_mv) for input_mv in inputs_mv]
 
     def __call__(self, trim_code, dac_code, count):
         """count decisions with shorted inputs.
