@@ -18,8 +18,8 @@ SAVES = ("outp", "rdy", "xcmp.latp", "xcmp.latn", "xcmp.intp", "xcmp.intn")
 # apart, one either side.
 HALF_WIDTH_MV = 0.05
 LATE_MV = 0.2
-JUDGED_MAX = 10
-REACH_MV = 200.0  # farthest a trip point may lie from its guess
+JUDGED_MAX = 16
+REACH_MV = 300.0  # farthest a trip point may lie from its guess
 WIDEN_MV = 8.0
 READ_STEP_NS = 0.05
 # Fractions of VDD in the latch difference: under QUIET the latch has not begun to regenerate,
@@ -190,11 +190,17 @@ class Search:
         sign = 1 if below else -1
         side = sorted((point for point in self.points if point.high == nearest.high),
                       key=lambda point: sign * point.input_mv)[-2:]
+        # Far from the trip point the readings flatten and each line falls short, so every
+        # further step on the same side doubles the distance, up to four times the last step.
+        stretch = 2 ** max(0, sum(point.high == nearest.high for point in self.points) - 2)
+        longest = 4 * abs(side[1].input_mv - side[0].input_mv) if len(side) == 2 else REACH_MV
         for found in (interpolate(*sorted(side, key=lambda point: point.input_mv), self.calibration, self.vdd)
                       if len(side) == 2 else None,
                       extrapolate(nearest, self.calibration, self.vdd)):
-            if found is not None and 0 < sign * (found - nearest.input_mv) and abs(found - self.guess) < REACH_MV:
-                return found
+            if found is not None and 0 < sign * (found - nearest.input_mv):
+                distance = min(stretch * abs(found - nearest.input_mv), longest)
+                found = nearest.input_mv + sign * distance
+                return min(max(found, self.guess - REACH_MV + self.half_width), self.guess + REACH_MV - self.half_width)
         return nearest.input_mv + sign * WIDEN_MV * 2 ** len(self.points)
 
     def next_input(self):

@@ -22,12 +22,15 @@ class Comparator:
     memory.
     """
 
-    def __init__(self, trip, integrator_mv=0.0, kick=-8e-3):
+    def __init__(self, trip, integrator_mv=0.0, kick=-8e-3, flattens_mv=None):
         self.trip, self.integrator_mv, self.kick, self.asked = trip, integrator_mv, kick, []
+        self.flattens_mv = flattens_mv
 
     def __call__(self, input_mv):
         self.asked.append(input_mv)
         distance = input_mv - self.trip
+        if self.flattens_mv:
+            distance = self.flattens_mv * np.tanh(distance / self.flattens_mv)
         grown = 1e-3 * distance * np.exp(np.maximum(GRID - 1.0, 0.0) / 0.3)
         latch = np.clip(grown + self.kick * (GRID > 0.2), -VDD, VDD)
         integrators = np.clip(2e-3 * (distance + self.integrator_mv) * GRID, -VDD, VDD)
@@ -65,6 +68,16 @@ def test_far_shift_is_reached_through_the_integrators():
     found = search(moved, first.trip()[0], calibrate(first.points, first.trip()[0], VDD))
     assert found.trip()[0] == pytest.approx(-31.5, abs=HALF_WIDTH_MV)
     assert len(moved.asked) <= 5
+
+
+def test_flattened_readings_reach_a_far_trip_point():
+    # A full-scale history at slow moved the trip point by 170 mV, where every reading is
+    # far from proportional.
+    first = search(Comparator(5.3), 0.0)
+    moved = Comparator(-166.0, flattens_mv=20.0)
+    found = search(moved, first.trip()[0], calibrate(first.points, first.trip()[0], VDD))
+    assert found.trip()[0] == pytest.approx(-166.0, abs=HALF_WIDTH_MV)
+    assert len(moved.asked) <= 12
 
 
 def point(input_mv, high):
