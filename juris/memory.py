@@ -370,8 +370,9 @@ def find(bench, code, history, trips, calibrations):
             keep(bench.session.folder / f"points_{code}_{history}.npz", search.points)
         judged += len(search.points)
         trip, below, above = search.trip()
+        earlier = calibrate(search.points, trip, vdd, earlier)
         if history != "late" or abs(trip - start) <= LATE_MV:
-            calibrations[code] = calibrate(search.points, trip, vdd, earlier)
+            calibrations[code] = earlier
             return trip, below, above, judged
         start = trip
     raise SearchError(f"code {code}: the late decisions lie over {LATE_MV:g} mV from the trip point {trip:g} mV")
