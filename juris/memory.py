@@ -223,6 +223,11 @@ class Search:
             chosen = max(estimate, below.input_mv) + width
         elif above.input_mv - below.input_mv <= 4 * width:
             chosen = (below.input_mv + above.input_mv) / 2
+        elif len(self.points) >= 3 and len({point.high for point in self.points[-3:]}) == 1:
+            # Three steps in a row on one side: the readings of the far end pull the estimate
+            # short, so the next step goes halfway to that end.
+            far = above if self.points[-1].high else below
+            chosen = (estimate + far.input_mv) / 2
         elif estimate - below.input_mv <= 2 * width:
             chosen = below.input_mv + 2 * width
         elif above.input_mv - estimate <= 2 * width:
