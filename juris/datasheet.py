@@ -17,6 +17,7 @@ CORNERS = ["tt", "slow", "fast"]
 SOURCES = {
     "convert": "transistors, drawn cells extracted, array schematic",
     "trim": "transistors, drawn cells extracted, reduced array",
+    "memory": "transistors, drawn cells extracted, reduced array",
     "sample": "transistors, drawn cells extracted, array schematic",
     "overlap": "transistors, phase and front end extracted, array schematic",
     "noise": "extracted comparator, .noise estimate",
