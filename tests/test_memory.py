@@ -1,4 +1,3 @@
-import shutil
 from pathlib import Path
 
 import numpy as np
@@ -50,7 +49,8 @@ def test_trip_point_from_no_slopes(trip):
     middle, below, above = found.trip()
     assert below <= trip <= above
     assert above - below <= 2 * HALF_WIDTH_MV + 1e-9
-    assert middle == pytest.approx(trip, abs=HALF_WIDTH_MV)
+    # the latch between the bracket's points reads the trip point far inside the bracket
+    assert middle == pytest.approx(trip, abs=0.01)
 
 
 def test_latch_memory_found_in_three_steps():
@@ -62,7 +62,7 @@ def test_latch_memory_found_in_three_steps():
     assert len(shifted.asked) == 3
 
 
-def test_far_shift_is_reached_through_the_integrators():
+def test_far_shift_is_reached_in_few_steps():
     first = search(Comparator(5.2), 0.0)
     moved = Comparator(-31.5)
     found = search(moved, first.trip()[0], calibrate(first.points, first.trip()[0], VDD))
