@@ -12,43 +12,69 @@ xclk3p reset clkd VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u p
 
 * BIAS
 * I = Vgs(xb1)/R falls with temperature, which keeps I*Rdeg + I/gm of the pair nearly flat.
-xb1 loop vref VSS VSS sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; Vgs reference
-xb2 pbias loop vref VSS sg13_lv_nmos w=8u l=0.5u ng=2 as=1.52p ad=2.72p ps=8.76u pd=17.36u ; low Vgs keeps loop clear of VDD when cold
-xrb vref VSS VSS rppd w=0.5u l=120u ; 6 uA at tt
-xb3 pbias pbias VDD VDD sg13_lv_pmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.68u pd=20.68u ; one tail finger
-xb4 loop pbias VDD VDD sg13_lv_pmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xb1 loop vref VSS VSS sg13_lv_nmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; Vgs reference, vref over 0.25 V at fast
+xb2 pbias loop vref VSS sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; low Vgs keeps loop clear of VDD when cold
+xrb vref VSS VSS rppd w=0.5u l=700u ; 1 uA at tt
+xb3 pbias pbias VDD VDD sg13_lv_pmos w=1u l=0.25u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 1/120 of a tail
+xb4 loop pbias VDD VDD sg13_lv_pmos w=0.5u l=0.25u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; half current, saves static current
 * Two long always-on devices: the first lifts the loop out of its zero-current state, the
 * second takes a supply-dependent share of the reference current to offset the tails' gain
 * in current with VDD.
-xstart loop VSS VDD VDD sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; start-up trickle
-xsupply vref VSS VDD VDD sg13_lv_pmos w=0.15u l=6u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; supply compensation
-xcbias pbias VDD cap_cmim w=16u l=16u ; tail gate decoupling
+xstart loop VSS VDD VDD sg13_lv_pmos w=0.15u l=80u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; start-up trickle
+xsupply vref VSS VDD VDD sg13_lv_pmos w=0.15u l=36u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; supply compensation
+xcbias pbias VDD cap_cmim w=24u l=24u ; tail drain kick under 40 mV at fast
+
+* START-UP
+* The decoupling holds pbias at VDD as the supply rises, and the loop alone would take over a
+* microsecond to pull it down. xkick pulls it down until a small copy of the tail current
+* lifts biasok. The sink is gated by the kick itself, so nothing flows once the bias runs.
+xsense biasok pbias VDD VDD sg13_lv_pmos w=0.6u l=0.5u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; outruns the sink near the final bias
+xsink biasok startkick VSS VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; about 1 uA
+xkickin startkick biasok VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xkickip startkick biasok VDD VDD sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xkick pbias startkick VSS VSS sg13_lv_nmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; tens of uA, pbias down in 30 ns
+xbiasokc biasok VSS cap_cmim w=4u l=4u ; biasok starts low on a fast ramp
+xstartkc startkick VDD cap_cmim w=3u l=3u
 
 * PREAMPLIFIER TAILS
 * Split tails with Rdeg between the sources: no DC drop at balance, so no headroom is lost.
-xtailp tailp pbias VDD VDD sg13_lv_pmos w=120u l=0.5u ng=12 as=25.8p ad=22.8p ps=145.2u pd=124.6u ; low Vdsat at 1.08 V
-xtailn tailn pbias VDD VDD sg13_lv_pmos w=120u l=0.5u ng=12 as=25.8p ad=22.8p ps=145.2u pd=124.6u
-xswp srcp tailon tailp VDD sg13_lv_pmos w=30u l=0.13u ng=6 as=7.2p ad=5.7p ps=42.88u pd=32.28u ; small drop
-xswn srcn tailon tailn VDD sg13_lv_pmos w=30u l=0.13u ng=6 as=7.2p ad=5.7p ps=42.88u pd=32.28u
-xrdeg srcp srcn VSS rppd w=1u l=4.6u ; Rdeg, evens the steps
+xtailp tailp pbias VDD VDD sg13_lv_pmos w=120u l=0.25u ng=12 as=25.8p ad=22.8p ps=145.2u pd=124.6u ; weak inversion for headroom at 1.08 V
+xtailn tailn pbias VDD VDD sg13_lv_pmos w=120u l=0.25u ng=12 as=25.8p ad=22.8p ps=145.2u pd=124.6u
+xswp srcp tailon tailp VDD sg13_lv_pmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; 20 mV drop at slow
+xswn srcn tailon tailn VDD sg13_lv_pmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+* The dummies turn on as the tail switches turn off and take back their charge, which would
+* otherwise lift the sources and integrators over VDD after a late decision.
+xdummyswp srcp tailonb srcp VDD sg13_lv_pmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u ; half a switch
+xdummyswn srcn tailonb srcn VDD sg13_lv_pmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+* Between integrations 1/400 of the tail current runs through the pair into the reset
+* integrators, so each source settles to a level that the present input alone sets. A source
+* held at a rail instead costs the charge of the whole node at every decision.
+xtrickp srcp pbias VDD VDD sg13_lv_pmos w=0.3u l=0.25u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; 0.25 uA
+xtrickn srcn pbias VDD VDD sg13_lv_pmos w=0.3u l=0.25u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xrdeg srcp srcn VSS rhigh w=2u l=0.8u ; Rdeg, its share falls with temperature and rises at slow
 
 * TAIL ENABLE
-* The tails run while CLKC is high and no decision is made, which stops the integrators as
-* soon as the latch has fallen.
-xtonp1 tailon CLKC VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xtonp2 tailon setp VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xtonp3 tailon setn VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xtonn1 tailon CLKC tailon1 VSS sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u ; drives both switches
-xtonn2 tailon1 setp tailon2 VSS sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xtonn3 tailon2 setn VSS VSS sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+* The tails run while CLKC is high and neither latch side has fallen, which stops the
+* integrators as soon as the latch has decided.
+xundp1 undecided decp undecidedm VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xundp2 undecidedm decn VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xundn1 undecided decp VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xundn2 undecided decn VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xtonp1 tailon CLKC VDD VDD sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xtonp2 tailon undecided VDD VDD sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xtonn1 tailon CLKC tailon1 VSS sg13_lv_nmos w=4u l=0.13u ng=2 as=0.76p ad=1.36p ps=4.76u pd=9.36u ; drives both switches
+xtonn2 tailon1 undecided VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 as=0.76p ad=1.36p ps=4.76u pd=9.36u
+xtonbn tailonb tailon VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; drives both dummies
+xtonbp tailonb tailon VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * INPUT PAIR AND INTEGRATORS
-xinp intn INP srcp srcp sg13_lv_pmos w=128u l=0.15u ng=16 as=26.72p ad=24.32p ps=150.7u pd=134.1u ; headroom at 1.08 V
-xinn intp INN srcn srcn sg13_lv_pmos w=128u l=0.15u ng=16 as=26.72p ad=24.32p ps=150.7u pd=134.1u
+* The wells sit at VDD, so no node of the pair floats between integrations.
+xinp intn INP srcp VDD sg13_lv_pmos w=128u l=0.13u ng=16 as=26.72p ad=24.32p ps=150.7u pd=134.1u ; headroom at 1.08 V
+xinn intp INN srcn VDD sg13_lv_pmos w=128u l=0.13u ng=16 as=26.72p ad=24.32p ps=150.7u pd=134.1u
 xresetp intp reset VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xresetn intn reset VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xfixp intp VSS cap_cmim w=2.8u l=2.8u ; trims the step set by the unit and the drawn wiring
-xfixn intn VSS cap_cmim w=2.8u l=2.8u
+xfixp intp VSS cap_cmim w=4u l=4u ; centres the step between 2.0 and 2.87 mV
+xfixn intn VSS cap_cmim w=4u l=4u
 
 * TRIM
 * Offset binary: bit i puts 2^i units on intp when set and on intn when clear. Each unit
@@ -178,24 +204,26 @@ xdummyn intn dummyn cap_cmim w=1.34u l=1.34u
 xltail latchs clkd VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 xlinp midp intp latchs VSS sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; small to limit kickback
 xlinn midn intn latchs VSS sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-xlnp latp latn midp VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xlnn latn latp midn VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xlpp latp latn VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xlpn latn latp VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xlnp latp latn midp VSS sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u
+xlnn latn latp midn VSS sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u
+xlpp latp latn VDD VDD sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xlpn latn latp VDD VDD sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xprep latp clkd VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; small injection
 xpren latn clkd VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xpremp midp clkd VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; no decision left on the stack
+xpremn midn clkd VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * LATCH BUFFERS
 * The SR latch loads its inputs differently in each state, so two inverters keep that
 * state-dependent load off the StrongARM outputs.
-xbuf1pn decp latp VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xbuf1pp decp latp VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xbuf2pn setp decp VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xbuf2pp setp decp VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xbuf1nn decn latn VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xbuf1np decn latn VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xbuf2nn setn decn VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xbuf2np setn decn VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xbuf1pn decp latp VSS VSS sg13_lv_nmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
+xbuf1pp decp latp VDD VDD sg13_lv_pmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u
+xbuf2pn setp decp VSS VSS sg13_lv_nmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u
+xbuf2pp setp decp VDD VDD sg13_lv_pmos w=1.6u l=0.13u as=0.544p ad=0.544p ps=3.88u pd=3.88u
+xbuf1nn decn latn VSS VSS sg13_lv_nmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
+xbuf1np decn latn VDD VDD sg13_lv_pmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u
+xbuf2nn setn decn VSS VSS sg13_lv_nmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u
+xbuf2np setn decn VDD VDD sg13_lv_pmos w=1.6u l=0.13u as=0.544p ad=0.544p ps=3.88u pd=3.88u
 
 * SR LATCH
 xsrpp1 OUTP setp VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
@@ -209,11 +237,22 @@ xsrnn2 stackn OUTP VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u 
 
 * READY
 * Both orders of the series pair, so setp and setn see the same load.
-xrdyp1 RDY setp VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xrdyp2 RDY setn VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xrdyn1 RDY setp readya VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xrdyn2 readya setn VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xrdyn3 RDY setn readyb VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xrdyn4 readyb setp VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xrdyp1 RDY setp VDD VDD sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+xrdyp2 RDY setn VDD VDD sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+xrdyn1 RDY setp readya VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xrdyn2 readya setn VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xrdyn3 RDY setn readyb VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xrdyn4 readyb setp VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* WIRE LOADS
+* Estimated wiring of the cell not yet drawn. Remove these once it is.
+cwire_intp intp VSS 40f
+cwire_intn intn VSS 40f
+cwire_srcp srcp VSS 20f
+cwire_srcn srcn VSS 20f
+cwire_latp latp VSS 10f
+cwire_latn latn VSS 10f
+cwire_midp midp VSS 10f
+cwire_midn midn VSS 10f
 
 .ends juris_comparator
