@@ -22,17 +22,17 @@ xb4 loop pbias VDD VDD sg13_lv_pmos w=0.5u l=0.25u as=0.17p ad=0.17p ps=1.68u pd
 * in current with VDD.
 xstart loop VSS VDD VDD sg13_lv_pmos w=0.15u l=80u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; start-up trickle
 xsupply vref VSS VDD VDD sg13_lv_pmos w=0.15u l=36u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; supply compensation
-xcbias pbias VDD cap_cmim w=24u l=24u ; tail drain kick under 40 mV at fast
+xcbias pbias VDD cap_cmim w=24u l=24u ; holds the tail drain kick to about 50 mV at fast
 
 * START-UP
 * The decoupling holds pbias at VDD as the supply rises, and the loop alone would take over a
 * microsecond to pull it down. xkick pulls it down until a small copy of the tail current
 * lifts biasok. The sink is gated by the kick itself, so nothing flows once the bias runs.
 xsense biasok pbias VDD VDD sg13_lv_pmos w=0.6u l=0.5u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; outruns the sink near the final bias
-xsink biasok startkick VSS VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; about 1 uA
+xsink biasok startkick VSS VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; weaker than xsense near the final bias
 xkickin startkick biasok VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xkickip startkick biasok VDD VDD sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xkick pbias startkick VSS VSS sg13_lv_nmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; tens of uA, pbias down in 30 ns
+xkick pbias startkick VSS VSS sg13_lv_nmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; pulls tens of uA
 xbiasokc biasok VSS cap_cmim w=4u l=4u ; biasok starts low on a fast ramp
 xstartkc startkick VDD cap_cmim w=3u l=3u
 
@@ -40,7 +40,7 @@ xstartkc startkick VDD cap_cmim w=3u l=3u
 * Split tails with Rdeg between the sources: no DC drop at balance, so no headroom is lost.
 xtailp tailp pbias VDD VDD sg13_lv_pmos w=120u l=0.25u ng=12 as=25.8p ad=22.8p ps=145.2u pd=124.6u ; weak inversion for headroom at 1.08 V
 xtailn tailn pbias VDD VDD sg13_lv_pmos w=120u l=0.25u ng=12 as=25.8p ad=22.8p ps=145.2u pd=124.6u
-xswp srcp tailon tailp VDD sg13_lv_pmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; 20 mV drop at slow
+xswp srcp tailon tailp VDD sg13_lv_pmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; 15 mV drop at slow
 xswn srcn tailon tailn VDD sg13_lv_pmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
 * The dummies turn on as the tail switches turn off and take back their charge, which would
 * otherwise lift the sources and integrators over VDD after a late decision.
@@ -49,7 +49,7 @@ xdummyswn srcn tailonb srcn VDD sg13_lv_pmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p 
 * Between integrations 1/400 of the tail current runs through the pair into the reset
 * integrators, so each source settles to a level that the present input alone sets. A source
 * held at a rail instead costs the charge of the whole node at every decision.
-xtrickp srcp pbias VDD VDD sg13_lv_pmos w=0.3u l=0.25u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; 0.25 uA
+xtrickp srcp pbias VDD VDD sg13_lv_pmos w=0.3u l=0.25u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; 0.23 uA at tt
 xtrickn srcn pbias VDD VDD sg13_lv_pmos w=0.3u l=0.25u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xrdeg srcp srcn VSS rhigh w=2u l=0.8u ; Rdeg, its share falls with temperature and rises at slow
 
