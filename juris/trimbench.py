@@ -8,17 +8,17 @@ PERIOD = logic.PERIOD_NS
 FIRST_STEP = PERIOD  # a whole hold cycle charges the bootstrap capacitors first
 
 # STEP TIMING, IN CYCLES
-# Tracking of 0.75 cycle is over 30 time constants of the sampling switches. The comparator
-# fires half a cycle after SAMPLE falls, as in a conversion, and the next step's sources
-# change after the decision is read.
-STEP_CYCLES = 2
-TRACK = 0.75
-FIRE = 1.25
-READ = 1.9
+# Each step tracks for as long as a conversion does. At slow the top switches have about
+# 0.1 V of gate drive over VCM, and after 0.75 cycle of tracking they still held 11% of the
+# last step's input on the top plates. The comparator fires half a cycle after SAMPLE falls,
+# as in a conversion, and the next step's sources change after the decision is read.
+STEP_CYCLES = 5
+TRACK = 3.5
+FIRE = 4.0
+READ = 4.65
 SEARCH_MV = 64.0
 FIRST_SEARCH_MV = 32.0
-RESOLUTION_MV = 0.125
-REPEATS = 2
+RESOLUTION_MV = 0.0625
 STEP_GUESS_MV = 2.5
 SLOPE = -1  # raising the trim code lowers the offset
 
@@ -140,13 +140,10 @@ class Bench:
     def __call__(self, trim_code, dac_code, count):
         """count decisions with shorted inputs.
 
-        The transient has no device noise, so a batch runs REPEATS steps, and when those agree
-        the rest of the batch repeats their answer.
+        The transient has no device noise, and decisions do not depend on the steps before
+        them (comparator_memory), so one step stands for the whole batch.
         """
-        answers = self.compare(trim_code, dac_code, [0.0] * min(count, REPEATS))
-        if len(set(answers)) > 1:
-            answers += self.compare(trim_code, dac_code, [0.0] * (count - len(answers)))
-        return answers + answers[-1:] * (count - len(answers))
+        return self.compare(trim_code, dac_code, [0.0]) * count
 
 
 def decisions(found, count, vdd):
@@ -188,6 +185,15 @@ def offset(bench, trim_code, guess=0.0, width=SEARCH_MV, resolution=RESOLUTION_M
     return (low + high) / 2
 
 
+def trim_range(lowest, untrimmed, highest, slope=SLOPE):
+    """The smaller of the two moves of the offset from code 16 to codes 0 and 31, in mV.
+
+    A move against the trim's slope counts as negative, so a trim that turns the wrong way
+    cannot pass for a wide one.
+    """
+    return min(slope * (untrimmed - lowest), slope * (highest - untrimmed))
+
+
 def main():
     corner = ngspice.corner()
     bench = Bench(corner)
@@ -212,6 +218,7 @@ def main():
     print(f"trim_step_mv = {mean_step:.4f}")
     print(f"trim_step_mv = {carry_step:.4f}")
     print(f"offset_trimmed_mv = {trimmed:.4f}")
+    print(f"trim_range_mv = {trim_range(lowest, untrimmed, highest):.4f}")
 
 
 if __name__ == "__main__":

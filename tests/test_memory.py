@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from juris import memoryprobe, ngspice
+from juris import memoryprobe, ngspice, trimbench
 from juris.memory import (HALF_WIDTH_MV, HISTORIES, Point, Search, SearchError, bracket, calibrate, forcing_inputs, guess,
                           memory, read_record, write_record)
 
@@ -252,10 +252,12 @@ def test_forcing_lines_name_the_nets():
 
 
 def test_hold_instant_is_where_pt_falls():
-    times = np.linspace(1000.0, 1031.25, 3126)
-    pt = np.where(times < 1012.2, 1.2, 0.0)
+    step = trimbench.STEP_CYCLES * trimbench.PERIOD
+    times = np.linspace(1000.0, 1000.0 + step, int(step * 100) + 1)
+    falls = 1000.0 + trimbench.TRACK * trimbench.PERIOD + 0.4
+    pt = np.where(times < falls, 1.2, 0.0)
     hold, fire = memoryprobe.instants(times, pt, 1000.0, 1.2)
-    assert hold == pytest.approx(1012.2, abs=0.01)
-    assert fire == pytest.approx(1000.0 + 1.25 * 15.625)
+    assert hold == pytest.approx(falls, abs=0.01)
+    assert fire == pytest.approx(1000.0 + trimbench.FIRE * trimbench.PERIOD)
     with pytest.raises(ngspice.SimulationError):
         memoryprobe.instants(times, np.full_like(times, 1.2), 1000.0, 1.2)

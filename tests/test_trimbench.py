@@ -1,7 +1,7 @@
 import pytest
 
 from juris import ngspice
-from juris.trimbench import REPEATS, UNIT_FF, Bench, decisions, group_data, group_side
+from juris.trimbench import UNIT_FF, Bench, decisions, group_data, group_side, trim_range
 
 
 def test_group_side_matches_units():
@@ -54,20 +54,19 @@ class Steps(Bench):
         return [self.answers.pop(0) for _ in inputs_mv]
 
 
-def test_agreeing_steps_stand_for_the_batch():
-    bench = Steps([False] * REPEATS)
-    assert bench(16, 513, 16) == [False] * 16
-    assert bench.asked == REPEATS
+def test_one_step_stands_for_the_batch():
+    for answer in (True, False):
+        bench = Steps([answer])
+        assert bench(16, 513, 16) == [answer] * 16
+        assert bench.asked == 1
 
 
-def test_disagreeing_steps_run_the_whole_batch():
-    answers = [True, False] + [True] * 14
-    bench = Steps(answers)
-    assert bench(16, 513, 16) == answers
-    assert bench.asked == 16
+def test_trim_range_is_the_smaller_move():
+    # offsets fall as the code rises: code 0 at +40, code 16 at +2, code 31 at -33 mV
+    assert trim_range(40.0, 2.0, -33.0) == pytest.approx(35.0)
+    assert trim_range(32.0, 2.0, -33.0) == pytest.approx(30.0)
 
 
-def test_short_batch_runs_whole():
-    bench = Steps([True])
-    assert bench(16, 512, 1) == [True]
-    assert bench.asked == 1
+def test_trim_range_of_a_trim_turning_the_wrong_way_is_negative():
+    assert trim_range(-40.0, 0.0, 38.0) == pytest.approx(-40.0)
+    assert trim_range(-40.0, 0.0, 38.0, slope=1) == pytest.approx(38.0)
