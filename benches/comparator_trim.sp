@@ -3,22 +3,24 @@ juris_comparator offset at every trim code by bisection
 * SUPPLY AND CLOCK
 vsupply supply 0 {vdd}
 rsupply supply vdd 10
-vclock clocksrc 0 pwl(0 0 0.3n 0 0.4n {vdd})
+vclock clocksrc 0 pulse(0 {vdd} 1n 0.1n 0.1n 7.7125n 15.625n)
 rclock clocksrc clkc 50
 
 * INPUT SAMPLING
-* Each decision starts from the operating point with the top plates tracking, which
-* they stop doing at 0.1 ns, 0.2 ns before the comparator fires.
-vsample sample 0 pwl(0 {vdd} 0.1n {vdd} 0.2n 0)
-vsampleb sampleb 0 pwl(0 0 0.1n 0 0.2n {vdd})
+* Every decision takes one cycle of the converter's clock in one transient: the top plates
+* track while the comparator is in reset, and stop 0.2 ns before it fires.
+vsample sample 0 pulse({vdd} 0 0.8n 0.1n 0.1n 7.9125n 15.625n)
+vsampleb sampleb 0 pulse(0 {vdd} 0.8n 0.1n 0.1n 7.9125n 15.625n)
 vinp inpsrc 0 {vcm}
 vinn innsrc 0 {vcm}
 rinp inpsrc inpsw 100
 rinn innsrc innsw 100
-xsnp inpsw sample inp 0 sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xspp inpsw sampleb inp supply sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xsnn innsw sample inn 0 sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xspn innsw sampleb inn supply sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* The switches settle the top plates to 12 time constants in the 7.8 ns of tracking, since
+* the last input would otherwise stay on them into the next decision.
+xsnp inpsw sample inp 0 sg13_lv_nmos w=20u l=0.13u ng=4 as=4.4p ad=3.4p ps=28.4u pd=22.72u
+xspp inpsw sampleb inp supply sg13_lv_pmos w=40u l=0.13u ng=8 as=7.4p ad=6.8p ps=51.8u pd=45.44u
+xsnn innsw sample inn 0 sg13_lv_nmos w=20u l=0.13u ng=4 as=4.4p ad=3.4p ps=28.4u pd=22.72u
+xspn innsw sampleb inn supply sg13_lv_pmos w=40u l=0.13u ng=8 as=7.4p ad=6.8p ps=51.8u pd=45.44u
 
 * ARRAY LOAD
 xarrayp inp 0 cap_cmim w=49.7u l=49.7u
@@ -44,7 +46,9 @@ cloadr rdy 0 15f
 .csparam common_v={vcm}
 
 .control
-save v(outp) v(outn)
+save v(outp) v(outn) v(rdy)
+let period = 15.625e-9
+let cycle = 0
 let offset = vector(32)
 let found = vector(32)
 let undecided = 0
@@ -64,6 +68,7 @@ end
 
 * The latch is read 7.6 ns after the clock, because at slow the drawn cell takes over
 * 4 ns to decide a fraction of a millivolt, and an early read shifts each code's trip point.
+* RDY must be high at the read, since the SR latch would otherwise still hold the last cycle.
 let i = 0
 let stepguess = 2.6e-3
 while i < 32
@@ -77,6 +82,15 @@ while i < 32
   let rest = rest - 4*bit2
   let bit1 = floor(rest/2)
   let bit0 = rest - 2*bit1
+* The code changes in reset, with both integrators at ground, so that an opened trim switch
+* leaves its plate floating at the level it has in a conversion.
+  if cycle > 0
+    let stoptime = 12e-9 + (cycle - 1)*period
+    delete all
+    stop when time > $&stoptime
+    resume
+    setplot const
+  end
   let level = bit4*supply_v
   alter vtrim4 = level
   let level = bit3*supply_v
@@ -87,6 +101,7 @@ while i < 32
   alter vtrim1 = level
   let level = bit0*supply_v
   alter vtrim0 = level
+  let settle = 1
 
 * WINDOW
 * Code 16 is searched over +-80 mV in 12 halvings, the others over 3.2 mV around the
@@ -120,13 +135,29 @@ while i < 32
       alter vinp = level
       let level = common_v - middle/2
       alter vinn = level
-      tran 0.1n 8n
+* The first cycle at a new code is run and not read, so that every read cycle follows one
+* at the same code.
+      let repeat = 1 + settle
+      while repeat > 0
+        let stoptime = 8.6e-9 + cycle*period
+        delete all
+        stop when time > $&stoptime
+        if cycle = 0
+          tran 0.1n 100u
+        else
+          resume
+        end
+        setplot const
+        let cycle = cycle + 1
+        let repeat = repeat - 1
+      end
+      let settle = 0
+      setplot tran1
       let last = length(v(outp)) - 1
       let decided = v(outp)[last] - v(outn)[last]
-      let clean = abs(decided) ge 0.5*supply_v
+      let clean = (abs(decided) ge 0.5*supply_v) and (v(rdy)[last] ge 0.5*supply_v)
       set decided = "$&decided"
       set clean = "$&clean"
-      destroy
       setplot const
       if $clean = 0
         let undecided = undecided + 1
@@ -191,6 +222,7 @@ if all_found
   echo "step_max_mv = $&step_max_mv"
   echo "monotonic = $&monotonic"
   echo "undecided reads: $&undecided"
+  echo "decisions: $&cycle in one transient"
 else
   echo "an offset lies outside the +-80 mV search range"
 end
