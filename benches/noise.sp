@@ -45,6 +45,14 @@ cloadr rdy 0 15f
 .csparam supply_v={vdd}
 
 .control
+* PAIR CURRENT
+* The estimate divides by the pair's gain, so it stands only where each side of the pair
+* carries at least 1 uA at the held point.
+op
+let pair_ua = 1e6*min(abs(i(vsensep)), abs(i(vsensen)))
+set pair_ua = "$&pair_ua"
+destroy
+
 noise v(sense) vinp dec 40 1k 100g
 save v(clkc) v(xfree.midp)
 tran 10p 5n
@@ -62,7 +70,12 @@ let weighted = inoise_spectrum^2 * (sin(x)/x)^2
 let variance = integ(weighted)
 let noise_uvrms = 1e6*sqrt(variance[length(variance)-1])
 echo "window_ns = $window_ns"
-echo "noise_uvrms = $&noise_uvrms"
+echo "pair_ua = $pair_ua"
+if $pair_ua ge 1
+  echo "noise_uvrms = $&noise_uvrms"
+else
+  echo "the pair carries $pair_ua uA at the held point, under 1 uA"
+end
 .endc
 
 .end
