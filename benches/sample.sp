@@ -3,7 +3,10 @@ JURIS sampled top-plate difference over full-scale DC inputs
 
 * SUPPLY AND REFERENCES
 * The deck powers up from zero, because the operating point of the whole converter does not
-* converge at reltol 1e-4. The first sample comes after the comparator bias has started.
+* converge at reltol 1e-4. The first sample comes a microsecond later, since the comparator's
+* bias and the sources that its trickle holds take about 600 ns to settle at slow.
+.param settle=1u
+.csparam settle_s={settle}
 vdd vdd 0 pwl(0 0 10n {vdd})
 vrefp vrefp_source 0 pwl(0 0 10n {vref})
 rrefp vrefp_source vrefp 10
@@ -14,15 +17,15 @@ rcm vcm_source vcm 10
 
 * INPUTS
 * Nine levels from -0.9 to +0.9 V, each changed in the hold after its sample.
-vvinp vinp_source 0 pwl(0 0 10n {vcm-0.45} 281.25n {vcm-0.45} 282.25n {vcm-0.3375} 406.25n {vcm-0.3375} 407.25n {vcm-0.225} 531.25n {vcm-0.225} 532.25n {vcm-0.1125} 656.25n {vcm-0.1125} 657.25n {vcm} 781.25n {vcm} 782.25n {vcm+0.1125} 906.25n {vcm+0.1125} 907.25n {vcm+0.225} 1031.25n {vcm+0.225} 1032.25n {vcm+0.3375} 1156.25n {vcm+0.3375} 1157.25n {vcm+0.45})
+vvinp vinp_source 0 pwl(0 0 10n {vcm-0.45} {settle+281.25n} {vcm-0.45} {settle+282.25n} {vcm-0.3375} {settle+406.25n} {vcm-0.3375} {settle+407.25n} {vcm-0.225} {settle+531.25n} {vcm-0.225} {settle+532.25n} {vcm-0.1125} {settle+656.25n} {vcm-0.1125} {settle+657.25n} {vcm} {settle+781.25n} {vcm} {settle+782.25n} {vcm+0.1125} {settle+906.25n} {vcm+0.1125} {settle+907.25n} {vcm+0.225} {settle+1031.25n} {vcm+0.225} {settle+1032.25n} {vcm+0.3375} {settle+1156.25n} {vcm+0.3375} {settle+1157.25n} {vcm+0.45})
 rvinp vinp_source vinp 100
-vvinn vinn_source 0 pwl(0 0 10n {vcm+0.45} 281.25n {vcm+0.45} 282.25n {vcm+0.3375} 406.25n {vcm+0.3375} 407.25n {vcm+0.225} 531.25n {vcm+0.225} 532.25n {vcm+0.1125} 656.25n {vcm+0.1125} 657.25n {vcm} 781.25n {vcm} 782.25n {vcm-0.1125} 906.25n {vcm-0.1125} 907.25n {vcm-0.225} 1031.25n {vcm-0.225} 1032.25n {vcm-0.3375} 1156.25n {vcm-0.3375} 1157.25n {vcm-0.45})
+vvinn vinn_source 0 pwl(0 0 10n {vcm+0.45} {settle+281.25n} {vcm+0.45} {settle+282.25n} {vcm+0.3375} {settle+406.25n} {vcm+0.3375} {settle+407.25n} {vcm+0.225} {settle+531.25n} {vcm+0.225} {settle+532.25n} {vcm+0.1125} {settle+656.25n} {vcm+0.1125} {settle+657.25n} {vcm} {settle+781.25n} {vcm} {settle+782.25n} {vcm-0.1125} {settle+906.25n} {vcm-0.1125} {settle+907.25n} {vcm-0.225} {settle+1031.25n} {vcm-0.225} {settle+1032.25n} {vcm-0.3375} {settle+1156.25n} {vcm-0.3375} {settle+1157.25n} {vcm-0.45})
 rvinn vinn_source vinn 100
 
 * CONTROL
 * SAMPLE as the logic gives it, 54.7 ns of tracking in every 125 ns. The first code is held on
 * the data inputs and the comparator stays in reset, as it is before the first decision.
-vsample sample_source 0 pulse(0 {vdd} 203.125n 100p 100p 54.5875n 125n)
+vsample sample_source 0 pulse(0 {vdd} {settle+203.125n} 100p 100p 54.5875n 125n)
 rsample sample_source sample 300
 vcmpclk cmpclk 0 0
 vdp9 dp9 0 {vdd}
@@ -65,30 +68,49 @@ xthreshold vth vth vths 0 sg13_lv_nmos w=24u l=0.13u ng=6 as=5.76p ad=4.56p ps=3
 
 .control
 save v(xadc.topp) v(xadc.topn) v(vinp) v(vinn) v(xadc.pt) v(vth) v(xadc.bpp9) v(xadc.bpn9)
-tran 1n 1265.82n uic
+let stop = settle_s + 1265.82e-9
+tran 1n $&stop uic
 
 * TOP-PLATE DIFFERENCE
 * Read 7 ns after SAMPLE falls, just before the first decision would fire.
+let at0 = settle_s + 257.812e-9
+let at1 = settle_s + 264.812e-9
+let at2 = settle_s + 382.813e-9
+let at3 = settle_s + 389.813e-9
+let at4 = settle_s + 507.813e-9
+let at5 = settle_s + 514.813e-9
+let at6 = settle_s + 632.813e-9
+let at7 = settle_s + 639.813e-9
+let at8 = settle_s + 757.813e-9
+let at9 = settle_s + 764.813e-9
+let at10 = settle_s + 882.813e-9
+let at11 = settle_s + 889.813e-9
+let at12 = settle_s + 1007.81e-9
+let at13 = settle_s + 1014.81e-9
+let at14 = settle_s + 1132.81e-9
+let at15 = settle_s + 1139.81e-9
+let at16 = settle_s + 1257.82e-9
+let at17 = settle_s + 1264.82e-9
 let vin_difference = v(vinp) - v(vinn)
 let top_difference = v(xadc.topp) - v(xadc.topn)
-meas tran vin_0 find vin_difference at=257.812n
-meas tran top_0 find top_difference at=264.812n
-meas tran vin_1 find vin_difference at=382.813n
-meas tran top_1 find top_difference at=389.813n
-meas tran vin_2 find vin_difference at=507.813n
-meas tran top_2 find top_difference at=514.813n
-meas tran vin_3 find vin_difference at=632.813n
-meas tran top_3 find top_difference at=639.813n
-meas tran vin_4 find vin_difference at=757.813n
-meas tran top_4 find top_difference at=764.813n
-meas tran vin_5 find vin_difference at=882.813n
-meas tran top_5 find top_difference at=889.813n
-meas tran vin_6 find vin_difference at=1007.81n
-meas tran top_6 find top_difference at=1014.81n
-meas tran vin_7 find vin_difference at=1132.81n
-meas tran top_7 find top_difference at=1139.81n
-meas tran vin_8 find vin_difference at=1257.82n
-meas tran top_8 find top_difference at=1264.82n
+meas tran vin_0 find vin_difference at=$&at0
+meas tran top_0 find top_difference at=$&at1
+meas tran vin_1 find vin_difference at=$&at2
+meas tran top_1 find top_difference at=$&at3
+meas tran vin_2 find vin_difference at=$&at4
+meas tran top_2 find top_difference at=$&at5
+meas tran vin_3 find vin_difference at=$&at6
+meas tran top_3 find top_difference at=$&at7
+meas tran vin_4 find vin_difference at=$&at8
+meas tran top_4 find top_difference at=$&at9
+meas tran vin_5 find vin_difference at=$&at10
+meas tran top_5 find top_difference at=$&at11
+meas tran vin_6 find vin_difference at=$&at12
+meas tran top_6 find top_difference at=$&at13
+meas tran vin_7 find vin_difference at=$&at14
+meas tran top_7 find top_difference at=$&at15
+meas tran vin_8 find vin_difference at=$&at16
+meas tran top_8 find top_difference at=$&at17
 
 * FLOAT MARGIN
 * From the top switch gate crossing its threshold to 1 mV of motion on either MSB plate,
