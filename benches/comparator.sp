@@ -141,9 +141,12 @@ end
 wrdata oxide_xdut.clkd.txt vox
 let vox_max = vox_max + (vecmax(vox) - vox_max) * (vecmax(vox) gt vox_max)
 
-* SUPPLY CURRENT OVER ONE CONVERSION
+* SUPPLY CURRENT
+* Over one conversion, and in the last 20 ns of the clock held low before the next
 meas tran iconv avg i(vsupply) from=750n to=1000n
 let idd_ua = -1e6*iconv
+meas tran iidle avg i(vsupply) from=980n to=1000n
+let idle_ua = -1e6*iidle
 
 if vsg_settled gt 0.2
   echo "startup_ns = $&startup_ns"
@@ -153,6 +156,7 @@ end
 echo "tdec_ns = $&tdec_ns"
 echo "decisions_ok = $&decisions_ok"
 echo "idd_ua = $&idd_ua"
+echo "idle_ua = $&idle_ua"
 .endc
 
 .end

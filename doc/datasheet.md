@@ -86,7 +86,7 @@ model/juris_adc_model.sv is a real-number model of the front end, both arrays an
 | Comparator noise | .noise estimate of the extracted comparator |
 | Sampled error against input, and tracking time constant | nine DC levels over full scale through juris_adc with the arrays lumped, fitted by a cubic |
 
-The model leaves out the sampling (kT/C) noise, about 47 uV differential against 508 uV of quantisation noise, and the front end's dynamic nonlinearity beyond its tracking time constant. The sampled_error row on the transistors bounds the latter. The straight lines between searched trim codes do not hold the carry step from code 15 to 16.
+The model leaves out the sampling (kT/C) noise, about 47 uV differential against 508 uV of quantisation noise, and the front end's dynamic nonlinearity beyond its tracking time constant. The sampled_error row holds nine DC levels on the transistors, so it does not bound the dynamic part, and no bench in CI measures that part on the transistors. The straight lines between searched trim codes do not hold the carry step from code 15 to 16.
 
 ## Figures
 
