@@ -244,15 +244,4 @@ xrdyn2 readya setn VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u 
 xrdyn3 RDY setn readyb VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xrdyn4 readyb setp VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* WIRE LOADS
-* Estimated wiring of the cell not yet drawn. Remove these once it is.
-cwire_intp intp VSS 40f
-cwire_intn intn VSS 40f
-cwire_srcp srcp VSS 20f
-cwire_srcn srcn VSS 20f
-cwire_latp latp VSS 10f
-cwire_latn latn VSS 10f
-cwire_midp midp VSS 10f
-cwire_midn midn VSS 10f
-
 .ends juris_comparator

@@ -36,7 +36,7 @@ proc riser {chan net x y1 y2} {
 # Every device has its top gate contacts joined, one side of its stripes strapped on Metal3
 # over the gate row and the other side under the diffusion. Stripe 0 is even. The gate
 # leaves through a stack just past the last stripe. A flipped device turns its gate down.
-proc fet {name type x0 base w l nf even odd gate {evendir up} {flip 0} {tie 0}} {
+proc fet {name type x0 base w l nf even odd gate {evendir up} {flip 0} {tie 0} {stack 0.5}} {
     global gatechan basechan
     if {$w < 0.3} {
         set pitch [expr {$l + 0.44}]
@@ -104,7 +104,7 @@ proc fet {name type x0 base w l nf even odd gate {evendir up} {flip 0} {tie 0}} 
     set bot1 [expr {$oy + $s * ($diffbot - 0.45)}]
     set bot2 [expr {$oy + $s * ($diffbot - 0.65)}]
     set xlast [expr {$x0 + $nf * $pitch}]
-    set xr [expr {$xlast + $::stack}]
+    set xr [expr {$xlast + $stack}]
 
     # A long gate takes its stack on its own contact, clear of both stripes
     if {$l >= 1} { set xr [expr {$x0 + $pitch / 2.0}] }
@@ -160,13 +160,10 @@ proc fet {name type x0 base w l nf even odd gate {evendir up} {flip 0} {tie 0}} 
     return [expr {$xlast + 1.5}]
 }
 
-# The gate stack stands this far past the last stripe. With align set, every device of a
-# row is moved so that its channel edge lines up with that of a device this wide.
-set stack 0.5
-set align ""
-
-# Row of devices from a cursor. Each item: name type w l nf even odd gate evendir tie.
-proc row {items x base flip} {
+# Row of devices from a cursor. Each item: name type w l nf even odd gate evendir tie. The gate
+# stack stands stack past the last stripe. With align set, every device is moved so that its
+# channel edge lines up with that of a device this wide.
+proc row {items x base flip {stack 0.5} {align ""}} {
     foreach item $items {
         lassign $item name type w l nf even odd gate evendir tie
         if {$name eq "gap"} {
@@ -177,10 +174,10 @@ proc row {items x base flip} {
         if {$tie eq ""} { set tie 0 }
         set ::placed($name) $x
         set b $base
-        if {$::align ne "" && $w >= 0.3} {
-            set b [expr {$flip ? $base - $::align + $w : $base + $::align - $w}]
+        if {$align ne "" && $w >= 0.3} {
+            set b [expr {$flip ? $base - $align + $w : $base + $align - $w}]
         }
-        set x [fet $name $type $x $b $w $l $nf $even $odd $gate $evendir $flip $tie]
+        set x [fet $name $type $x $b $w $l $nf $even $odd $gate $evendir $flip $tie $stack]
     }
     return $x
 }
@@ -297,6 +294,39 @@ proc drop {net x chan} {
     reach $chan $net $x
 }
 
+# Mirror the tracks of a matched pair of nets about the centre line, so that each runs as far
+# as the other does on the far side.
+proc mirror {chan netp netn} {
+    foreach {a b} [list $netp $netn $netn $netp] {
+        set xs {}
+        foreach r $::risers {
+            lassign $r c net x
+            if {$c eq $chan && $net eq $a} { lappend xs $x }
+        }
+        if {[info exists ::reach($chan,$a)]} { lappend xs {*}$::reach($chan,$a) }
+        lappend far($b) [expr {-[tcl::mathfunc::min {*}$xs]}] [expr {-[tcl::mathfunc::max {*}$xs]}]
+    }
+    foreach net [list $netp $netn] {
+        foreach x $far($net) { reach $chan $net $x }
+    }
+}
+
+# MIM capacitor centred at x y. The top plate leaves on a TopMetal1 tab past the left edge of
+# the bottom plate and drops to a Metal5 pad, whose x is returned.
+proc mim {name size x y} {
+    box values 0 0 0 0
+    magic::gencell sg13g2::cap_cmim $name w $size l $size
+    set def [instance list celldef $name]
+    delete
+    getcell $def child 0 0 parent [f $x]um [f $y]um
+    set h [expr {$size / 2.0}]
+    set px [expr {$x - $h - 2.0}]
+    rect metal6 [expr {$px - 0.82}] [expr {$y - 1.0}] [expr {$x - $h + 1.0}] [expr {$y + 1.0}]
+    rect metal5 [expr {$px - 0.52}] [expr {$y - 0.52}] [expr {$px + 0.52}] [expr {$y + 0.52}]
+    rect via5 [expr {$px - 0.31}] [expr {$y - 0.31}] [expr {$px + 0.31}] [expr {$y + 0.31}]
+    return $px
+}
+
 proc route {} {
     set segments {}
     foreach r $::risers {
@@ -370,22 +400,27 @@ channel ch1 12.0 {VSS VDD TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 trimb0 trimb1 trimb2 tri
 set ybase(nlogic) 23.8
 # The clock, trim and bias logic keeps a track on each side of the channel for every net its
 # two rows share, joined by a spine. The latch block beside it has short rows close together
-# and one track a net in the lower slots, where clkd and the integrating nodes lie between
-# static tracks, clear of latp and latn. A dash is an empty slot.
+# and one track a net in the lower slots, where the integrating, latch and middle nodes lie
+# between static tracks. The start-up devices right of the block reuse the lower slots.
 set shared {TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 trimb0 trimb1 trimb2 trimb3 trimb4 CLKC clkb clkd
-    tailon}
-channel ch2 29.2 {VSS {intp tailon2 TRIM0} {VSS:3 RDY TRIM1} {intn OUTP TRIM2} {VSS:4 OUTN TRIM3}
-    {latchs setp TRIM4} {VSS:5 reset decp trimb0} {latp setn trimb1} {VSS:6 trimb2} {latn trimb3}
-    {VSS:7 trimb4} clkd {tailon decn} CLKC clkb loop pbias vref - - - - - - - - - - - - - -
-    - - - - - - - - - - - - - - tailon:2 clkb:2 trimb4:2 CLKC:2 trimb3:2
-    trimb2:2 trimb1:2 trimb0:2 TRIM4:2 TRIM3:2 TRIM2:2 clkd:2 TRIM1:2 TRIM0:2}
-set ybase(block) [expr {29.2 + [slot ch2 tailon] * $pitch + 2.6}]
-channel chv [expr {$ybase(block) + 2.4}] {VDD}
+    tailon tailonb}
+set lower {VSS {intp undecidedm biasok TRIM0} {VSS:3 RDY TRIM1} {intn OUTP startkick TRIM2}
+    {VSS:4 OUTN TRIM3} {latchs setp pbias:3 TRIM4} {VSS:5 undecided trimb0} {latp setn trimb1}
+    {VSS:6 trimb2} {latn trimb3} {VSS:7 trimb4} {midp tailon} {midn tailonb} {reset loop} clkd
+    decp decn CLKC clkb pbias:1 vref}
+set upper {tailon:2 tailonb:2 clkb:2 trimb4:2 CLKC:2 trimb3:2 trimb2:2 trimb1:2 trimb0:2 TRIM4:2
+    TRIM3:2 TRIM2:2 clkd:2 TRIM1:2 TRIM0:2}
+channel ch2 29.2 [concat $lower [lrepeat [expr {60 - [llength $lower] - [llength $upper]}] -] $upper]
+set ybase(block) [expr {29.2 + [slot ch2 decn] * $pitch + 3.2}]
+channel chv [expr {$ybase(block) + 2.4}] {VDD undecided}
 set ybase(plogic) 64.7
 channel ch3 67.1 {VDD spare srcp srcn VDD:2}
 set ybase(analog) 71.2
-channel ch4 82.6 {tailp tailn tailon INP INN VSS:3 intp VSS:4 intn VSS:5 loop pbias VDD vref VSS srcp srcn}
-set ybase(resistor) 92.3
+channel ch4 82.6 {tailp tailn tailon tailonb INP INN VSS:3 intp VSS:4 intn VSS:5 loop pbias VDD vref
+    VSS srcp srcn}
+set ybase(long) [expr {82.6 + [llength $channets(ch4)] * $pitch + 1.5}]
+channel ch5 [expr {$ybase(long) + 2.4}] {VDD vref VSS srcp srcn}
+set ybase(top) [expr {$ybase(long) + 2.4 + [llength $channets(ch5)] * $pitch + 1.0}]
 
 # TRIM ARRAY
 # Columns alternate intp (even) and intn (odd) and mirror about the centre line, each
@@ -461,7 +496,7 @@ tap p -55.6 55.6 [expr {$ybase(switch) + 1.6}] VSS ch1 [lmap key [array names ta
 # Fixed capacitors and top-plate buses
 foreach {name x} {xfixp -58.5 xfixn 58.5} {
     box values 0 0 0 0
-    magic::gencell sg13g2::cap_cmim $name w 2.8 l 2.8
+    magic::gencell sg13g2::cap_cmim $name w 4 l 4
     set def [instance list celldef $name]
     delete
     getcell $def child 0 0 parent [f $x]um 1.5um
@@ -481,82 +516,106 @@ foreach bit {4 3 2 1 0} {
     lappend pmain [list xtrimi${bit}p $p 0.6 0.13 1 trimb$bit VDD TRIM$bit]
 }
 lappend nmain \
-    [list xb1 $n 2 1 1 loop VSS vref] \
-    [list xb2 $n 4 0.5 2 pbias vref loop] \
+    [list xb1 $n 0.3 2 1 loop VSS vref] \
+    [list xb2 $n 2 0.5 1 pbias:1 vref loop] \
     [list xclk1n $n 1 0.13 1 clkb VSS CLKC] \
     [list xclk2n $n 2 0.13 1 clkd VSS clkb] \
-    [list xtonn1 $n 3 0.13 1 tailon tailon1 CLKC]
+    [list xtonn1 $n 2 0.13 2 tailon tailon1 CLKC] \
+    [list xtonbn $n 1 0.13 1 tailonb VSS tailon]
 lappend pmain \
     [list xclk1p $p 2 0.13 1 clkb VDD CLKC] \
     [list xclk2p $p 4 0.13 1 clkd VDD clkb] \
-    [list xtonp1 $p 1 0.13 1 tailon VDD CLKC]
+    [list xtonp1 $p 1.5 0.13 1 tailon VDD CLKC] \
+    [list xtonbp $p 2 0.13 1 tailonb VDD tailon]
 
 # LATCH BLOCK
 # Each NMOS sits under the PMOS of its own gate, so the straps of the two rows that meet at
-# one place belong to one net. Cross-coupled and input pairs are ABBA halves between dummies.
+# one place belong to one net. The centre is mirror-symmetric about x = 0: both latch pairs
+# are ABBA between dummies, with the buffers, resets and tail halves in mirrored slots.
 set slotwidth 2.01            ;# one single-finger device and its spacing
 set nlogic [list \
-    [list xtonn3 $n 3 0.13 1 tailon2 VSS setn] \
-    [list xtonn2 $n 3 0.13 1 tailon2 tailon1 setp] \
-    [list xrdyn2 $n 0.5 0.13 1 readya VSS setn down] \
-    [list xrdyn1 $n 0.5 0.13 1 RDY readya setp] \
-    [list xrdyn3 $n 0.5 0.13 1 RDY readyb setn] \
-    [list xrdyn4 $n 0.5 0.13 1 readyb VSS setp down] \
+    [list xtonn2 $n 2 0.13 2 VSS tailon1 undecided] \
+    [list xundn1 $n 0.5 0.13 1 undecided VSS decp] \
+    [list xundn2 $n 0.5 0.13 1 undecided VSS decn] \
+    [list xrdyn2 $n 1 0.13 1 readya VSS setn down] \
+    [list xrdyn1 $n 1 0.13 1 RDY readya setp] \
+    [list xrdyn3 $n 1 0.13 1 RDY readyb setn] \
+    [list xrdyn4 $n 1 0.13 1 readyb VSS setp down] \
     [list xsrpn1 $n 1 0.13 1 OUTP stackp setp] \
     [list xsrpn2 $n 1 0.13 1 stackp VSS OUTN down] \
     [list xsrnn2 $n 1 0.13 1 stackn VSS OUTP down] \
     [list xsrnn1 $n 1 0.13 1 OUTN stackn setn] \
-    [list xbuf2pn $n 0.5 0.13 1 setp VSS decp] \
-    [list xbuf2nn $n 0.5 0.13 1 setn VSS decn] \
-    [list xbuf1pn $n 0.3 0.13 1 decp VSS latp] \
-    [list xbuf1nn $n 0.3 0.13 1 decn VSS latn]]
+    [list xbuf2pn $n 0.8 0.13 1 setp VSS decp] \
+    [list xbuf2nn $n 0.8 0.13 1 setn VSS decn]]
+# The series PMOS of the NOR put undecidedm on the channel and undecided over the row
 set plogic [list \
-    [list xtonp3 $p 1 0.13 1 tailon VDD setn] \
-    [list xtonp2 $p 1 0.13 1 tailon VDD setp] \
-    [list xrdyp2 $p 0.6 0.13 1 RDY VDD setn] \
-    [list xrdyp1 $p 0.6 0.13 1 RDY VDD setp] \
+    [list xtonp2 $p 1.5 0.13 1 tailon VDD undecided] \
+    [list gap 0.51] \
+    [list xundp1 $p 1 0.13 1 undecided undecidedm decp down] \
+    [list xundp2 $p 1 0.13 1 VDD undecidedm decn down] \
+    [list xrdyp2 $p 1.2 0.13 1 RDY VDD setn] \
+    [list xrdyp1 $p 1.2 0.13 1 RDY VDD setp] \
     [list gap $slotwidth] \
     [list gap $slotwidth] \
     [list xsrpp1 $p 0.6 0.13 1 OUTP VDD setp] \
     [list xsrpp2 $p 0.6 0.13 1 OUTP VDD OUTN] \
     [list xsrnp2 $p 0.6 0.13 1 OUTN VDD OUTP] \
     [list xsrnp1 $p 0.6 0.13 1 OUTN VDD setn] \
-    [list xbuf2pp $p 1 0.13 1 setp VDD decp] \
-    [list xbuf2np $p 1 0.13 1 setn VDD decn] \
-    [list xbuf1pp $p 0.6 0.13 1 decp VDD latp] \
-    [list xbuf1np $p 0.6 0.13 1 decn VDD latn]]
+    [list xbuf2pp $p 1.6 0.13 1 setp VDD decp] \
+    [list xbuf2np $p 1.6 0.13 1 setn VDD decn]]
 set ncentre [list \
-    [list xldummy1 $n 1 0.13 1 VSS VSS VSS up 1] \
-    [list xlnp_a $n 1 0.13 1 midp latp latn down] \
-    [list xlnn_a $n 1 0.13 1 midn latn latp down] \
-    [list xlnn_b $n 1 0.13 1 midn latn latp down] \
-    [list xlnp_b $n 1 0.13 1 midp latp latn down] \
-    [list xldummy2 $n 1 0.13 1 VSS VSS VSS up 1] \
-    [list xldummy3 $n 2 0.13 1 VSS VSS VSS up 1] \
+    [list xltail_a $n 4 0.13 1 VSS latchs clkd down] \
+    [list xresetp $n 1 0.13 1 intp VSS reset] \
+    [list xbuf1pn $n 0.4 0.13 1 decp VSS latp] \
+    [list xldummy1 $n 2 0.13 1 VSS VSS VSS up 1] \
     [list xlinp_a $n 2 0.13 1 midp latchs intp down] \
     [list xlinn_a $n 2 0.13 1 midn latchs intn down] \
+    [list xldummy2 $n 2 0.13 1 VSS VSS VSS up 1] \
+    [list xlnp_a $n 1.5 0.13 1 midp latp latn down] \
+    [list xlnn_a $n 1.5 0.13 1 midn latn latp down] \
+    [list xlnn_b $n 1.5 0.13 1 midn latn latp down] \
+    [list xlnp_b $n 1.5 0.13 1 midp latp latn down] \
+    [list xldummy3 $n 2 0.13 1 VSS VSS VSS up 1] \
     [list xlinn_b $n 2 0.13 1 midn latchs intn down] \
     [list xlinp_b $n 2 0.13 1 midp latchs intp down] \
-    [list xldummy4 $n 2 0.13 1 VSS VSS VSS up 1]]
-set pcentre [list \
-    [list xlpdummy1 $p 0.5 0.13 1 VDD VDD VDD up 1] \
-    [list xlpp_a $p 0.5 0.13 1 latp VDD latn] \
-    [list xlpn_a $p 0.5 0.13 1 latn VDD latp] \
-    [list xlpn_b $p 0.5 0.13 1 latn VDD latp] \
-    [list xlpp_b $p 0.5 0.13 1 latp VDD latn] \
-    [list xlpdummy2 $p 0.5 0.13 1 VDD VDD VDD up 1] \
-    [list xprep $p 0.3 0.13 1 latp VDD clkd] \
-    [list xpren $p 0.3 0.13 1 latn VDD clkd] \
-    [list gap [expr {4 * $slotwidth}]] \
-    [list xclk3p $p 1 0.13 1 reset VDD clkd]]
-set nright [list \
-    [list xclk3n $n 0.5 0.13 1 reset VSS clkd] \
-    [list xresetp $n 1 0.13 1 intp VSS reset] \
+    [list xldummy4 $n 2 0.13 1 VSS VSS VSS up 1] \
+    [list xbuf1nn $n 0.4 0.13 1 decn VSS latn] \
     [list xresetn $n 1 0.13 1 intn VSS reset] \
-    [list xltail $n 4 0.13 2 VSS latchs clkd down]]
+    [list xltail_b $n 4 0.13 1 VSS latchs clkd down] \
+    [list xclk3n $n 0.5 0.13 1 reset VSS clkd]]
+set pcentre [list \
+    [list gap [expr {2 * $slotwidth}]] \
+    [list xbuf1pp $p 0.8 0.13 1 decp VDD latp] \
+    [list xlpdummy1 $p 0.3 0.13 1 VDD VDD VDD up 1] \
+    [list xpremp $p 0.3 0.13 1 midp VDD clkd] \
+    [list xprep $p 0.3 0.13 1 latp VDD clkd] \
+    [list xlpdummy2 $p 0.75 0.13 1 VDD VDD VDD up 1] \
+    [list xlpp_a $p 0.75 0.13 1 latp VDD latn] \
+    [list xlpn_a $p 0.75 0.13 1 latn VDD latp] \
+    [list xlpn_b $p 0.75 0.13 1 latn VDD latp] \
+    [list xlpp_b $p 0.75 0.13 1 latp VDD latn] \
+    [list xlpdummy3 $p 0.75 0.13 1 VDD VDD VDD up 1] \
+    [list xpren $p 0.3 0.13 1 latn VDD clkd] \
+    [list xpremn $p 0.3 0.13 1 midn VDD clkd] \
+    [list xlpdummy4 $p 0.3 0.13 1 VDD VDD VDD up 1] \
+    [list xbuf1np $p 0.8 0.13 1 decn VDD latn] \
+    [list gap [expr {2 * $slotwidth}]] \
+    [list xclk3p $p 1 0.13 1 reset VDD clkd]]
 
-# The input pair sits just right of the centre line, under the integrating nodes' drops
-set blockx [expr {-[rowwidth $nlogic] - [rowwidth $ncentre] / 2.0}]
+# START-UP
+# The kick sits right of the block, under its capacitors, and keeps its nets off the logic rows
+set nstartup [list \
+    [list xsink $n 0.15 10 1 biasok VSS startkick] \
+    [list xkickin $n 0.15 0.13 1 startkick VSS biasok] \
+    [list xkick $n 0.3 1 1 pbias:3 VSS startkick]]
+set pstartup [list \
+    [list xsense $p 0.6 0.5 1 biasok VDD pbias:3] \
+    [list gap [expr {[rowwidth [lrange $nstartup 0 0]] - [rowwidth [list [list xsense $p 0.6 0.5 1]]]}]] \
+    [list xkickip $p 0.15 0.13 1 startkick VDD biasok]]
+
+# Slot k of the centre has its diffusion centred on (k - 8.5) slot widths
+set centrex [expr {-8.5 * $slotwidth - 0.255}]
+set blockx [expr {$centrex - [rowwidth $nlogic]}]
 set mainx [expr {$blockx - 2.0 - [rowwidth $nmain]}]
 
 # NMOS ROW
@@ -566,12 +625,10 @@ set first [llength $risers]
 set nstart $mainx
 row $nmain $mainx $ybase(nlogic) 0
 # Inside the block the devices meet the channel at one height and the gate stacks stand
-# clear of the drain straps, which cut latp and latn wiring and their coupling.
-set stack 0.7
-set align 4
-set nend [row [concat $nlogic $ncentre $nright] $blockx $ybase(nlogic) 0]
-set stack 0.5
-set align ""
+# clear of the drain straps, which cut latch wiring and its coupling.
+set nend [row [concat $nlogic $ncentre] $blockx $ybase(nlogic) 0 0.7 4]
+set startx [expr {$nend + 1.0}]
+set nend [row $nstartup $startx $ybase(nlogic) 0]
 set places [strapped $first ch1 VSS]
 tap p [expr {$nstart - 0.5}] [expr {$nend - 0.5}] [expr {$ybase(nlogic) - 1.5}] VSS ch1 $places
 
@@ -592,125 +649,134 @@ tap n [expr {$pstart - 0.5}] [expr {$pend - 0.5}] [expr {$ybase(plogic) + 1.2}] 
 
 set basechan chv
 set first [llength $risers]
-set stack 0.7
-set align 1
-set bend [row [concat $plogic $pcentre] $blockx $ybase(block) 1]
-set stack 0.5
-set align ""
+row [concat $plogic $pcentre] $blockx $ybase(block) 1 0.7 1.6
+set bend [row $pstartup $startx $ybase(block) 1]
 set places [strapped $first chv VDD]
 rect nwell [expr {$blockx - 1.2}] [expr {$ybase(block) - 2.6}] [expr {$bend + 0.2}] [expr {$ybase(block) + 1.9}]
 tap n [expr {$blockx - 0.5}] [expr {$bend - 0.5}] [expr {$ybase(block) + 1.2}] VDD chv $places
 
 # ANALOG PMOS
-# Tails and switches in VDD wells at the ends, the input pair as ABBA in wells tied to
-# their own sources, one dummy finger at each end of every well.
-set groups [list \
-    VDD [list \
-        [list xb3 $p 10 0.5 1 pbias VDD pbias] \
-        [list xtailp $p 10 0.5 12 VDD tailp pbias down] \
-        [list xswp $p 5 0.13 6 tailp srcp tailon]] \
-    srcp [list \
-        [list xpdummy1 $p 8 0.15 1 srcp srcp srcp up 1] \
-        [list xinp_a $p 8 0.15 8 srcp intn INP down] \
-        [list xpdummy2 $p 8 0.15 1 srcp srcp srcp up 1]] \
-    srcn [list \
-        [list xndummy1 $p 8 0.15 1 srcn srcn srcn up 1] \
-        [list xinn $p 8 0.15 16 srcn intp INN down] \
-        [list xndummy2 $p 8 0.15 1 srcn srcn srcn up 1]] \
-    srcp [list \
-        [list xpdummy3 $p 8 0.15 1 srcp srcp srcp up 1] \
-        [list xinp_b $p 8 0.15 8 srcp intn INP down] \
-        [list xpdummy4 $p 8 0.15 1 srcp srcp srcp up 1]] \
-    VDD [list \
-        [list xswn $p 5 0.13 6 tailn srcn tailon] \
-        [list xtailn $p 10 0.5 12 VDD tailn pbias down] \
-        [list xb4 $p 10 0.5 1 loop VDD pbias] \
-        [list xstart $p 0.15 10 1 loop VDD VSS] \
-        [list xsupply $p 0.15 6 1 vref VDD VSS]]]
-set gap 2.5
-set x [expr {-[rowwidth [lindex $groups 1]] - [rowwidth [lindex $groups 3]] - [rowwidth [lindex $groups 5]] / 2.0 - 2 * $gap}]
+# One VDD well, mirror-symmetric about x = 0: tails, switches, their dummies and the trickle
+# devices on each side of the input pair, which is ABBA with a dummy finger at each end.
+set analog [list \
+    [list xb3 $p 1 0.25 1 pbias VDD pbias] \
+    [list xtailp $p 10 0.25 12 VDD tailp pbias down] \
+    [list xswp $p 5 0.13 4 tailp srcp tailon] \
+    [list xdummyswp $p 5 0.13 2 srcp srcp tailonb] \
+    [list xtrickp $p 0.3 0.25 1 srcp VDD pbias down] \
+    [list xpdummy1 $p 8 0.13 1 VDD VDD VDD up 1] \
+    [list xinp_a $p 8 0.13 8 srcp intn INP down] \
+    [list xinn_a $p 8 0.13 8 srcn intp INN down] \
+    [list xinn_b $p 8 0.13 8 srcn intp INN down] \
+    [list xinp_b $p 8 0.13 8 srcp intn INP down] \
+    [list xpdummy2 $p 8 0.13 1 VDD VDD VDD up 1] \
+    [list xtrickn $p 0.3 0.25 1 srcn VDD pbias down] \
+    [list xdummyswn $p 5 0.13 2 srcn srcn tailonb] \
+    [list xswn $p 5 0.13 4 tailn srcn tailon] \
+    [list xtailn $p 10 0.25 12 VDD tailn pbias down] \
+    [list xb4 $p 0.5 0.25 1 loop VDD pbias]]
 set gatechan ch4
 set basechan ch3
 set y $ybase(analog)
-foreach {well items} $groups {
-    set first [llength $risers]
-    set start $x
-    set x [row $items $x $y 0]
-    set places [strapped $first ch3 $well]
-    rect nwell [expr {$start - 1.2}] [expr {$y - 1.9}] [expr {$x - 0.3}] [expr {$y + 10.9}]
-    tap n [expr {$start - 0.5}] [expr {$x - 0.75}] [expr {$y - 1.5}] $well ch3 $places
-    set x [expr {$x + $gap}]
-}
+set first [llength $risers]
+set start [expr {-([rowwidth $analog] - 1.5) / 2.0}]
+set x [row $analog $start $y 0]
+set places [strapped $first ch3 VDD]
+rect nwell [expr {$start - 1.2}] [expr {$y - 1.9}] [expr {$x - 0.3}] [expr {$y + 10.9}]
+tap n [expr {$start - 0.5}] [expr {$x - 0.75}] [expr {$y - 1.5}] VDD ch3 $places
+
+# LONG DEVICES
+# The start-up trickle and the supply compensation hang under ch5 with their gates and drains
+# on ch4 and their sources on ch5.
+set long [list \
+    [list xsupply $p 0.15 36 1 vref VDD VSS] \
+    [list xstart $p 0.15 80 1 loop VDD VSS]]
+set basechan ch5
+set first [llength $risers]
+set start -61.0
+set x [row $long $start $ybase(long) 1]
+set places [strapped $first ch5 VDD]
+rect nwell [expr {$start - 1.2}] [expr {$ybase(long) - 1.2}] [expr {$x - 0.3}] [expr {$ybase(long) + 1.9}]
+tap n [expr {$start - 0.5}] [expr {$x - 0.75}] [expr {$ybase(long) + 1.2}] VDD ch5 $places
 
 # RESISTORS
-# The bias resistor is six 20 um bars in series, joined on Metal2 at alternate ends.
-proc resistor {name x centre w l} {
+proc resistor {name type x centre w l {orient ""}} {
     box values 0 0 0 0
-    magic::gencell sg13g2::rppd $name w $w l $l guard 0 bar 0
+    magic::gencell sg13g2::$type $name w $w l $l guard 0 bar 0
     set def [instance list celldef $name]
     delete
-    getcell $def child 0 0 parent [f $x]um [f $centre]um
+    getcell $def {*}$orient child 0 0 parent [f $x]um [f $centre]um
     return [list [expr {$centre - $l / 2.0 - 0.24}] [expr {$centre + $l / 2.0 + 0.24}]]
 }
 
-set centre [expr {$ybase(resistor) + 10.5}]
+# The bias resistor is 28 bars of 25 um in series, joined on Metal2 at alternate ends, so that
+# both ends sit at the bottom.
+set bars 28
+set centre [expr {$ybase(top) + 13.2}]
 set gatechan -
-set basechan ch4
-for {set k 0} {$k < 6} {incr k} {
-    set barx($k) [expr {-20.0 + 1.2 * $k}]
-    lassign [resistor xrb_$k $barx($k) $centre 0.5 20] bottom top
+for {set k 0} {$k < $bars} {incr k} {
+    set barx($k) [expr {-60.0 + 1.2 * $k}]
+    lassign [resistor xrb_$k rppd $barx($k) $centre 0.5 25] bottom top
 }
-for {set k 0} {$k < 6} {incr k} {
+for {set k 0} {$k < $bars} {incr k} {
     foreach y [list $bottom $top] {
         rect metal2 [expr {$barx($k) - 0.2}] [expr {$y - 0.2}] [expr {$barx($k) + 0.2}] [expr {$y + 0.2}]
     }
 }
-foreach {a b y} [list 0 1 $top 1 2 $bottom 2 3 $top 3 4 $bottom 4 5 $top] {
-    rect metal2 [expr {$barx($a) - 0.18}] [expr {$y - 0.18}] [expr {$barx($b) + 0.18}] [expr {$y + 0.18}]
+for {set k 0} {$k < $bars - 1} {incr k} {
+    set y [expr {$k % 2 == 0 ? $top : $bottom}]
+    set next [expr {$k + 1}]
+    rect metal2 [expr {$barx($k) - 0.18}] [expr {$y - 0.18}] [expr {$barx($next) + 0.18}] [expr {$y + 0.18}]
 }
-foreach {k net} {0 vref 5 VSS} {
+foreach {k net} [list 0 vref [expr {$bars - 1}] VSS] {
     via via2 $barx($k) [expr {$bottom - 0.1}] [expr {$bottom + 0.1}]
-    riser ch4 $net $barx($k) [expr {$bottom - 0.1}] [expr {$bottom + 0.1}]
+    riser ch5 $net $barx($k) [expr {$bottom - 0.1}] [expr {$bottom + 0.1}]
 }
 
-set dx -0.7
-lassign [resistor xrdeg $dx [expr {$ybase(resistor) + 3.0}] 1 4.6] bottom top
-via via2 $dx [expr {$bottom - 0.1}] [expr {$bottom + 0.1}]
-riser ch4 srcp $dx [expr {$bottom - 0.1}] [expr {$bottom + 0.1}]
-rect metal2 [expr {$dx - 0.2}] [expr {$top - 0.2}] [expr {$dx + 1.6}] [expr {$top + 0.2}]
-rect metal2 [expr {$dx + 1.2}] [expr {$top - 0.2}] [expr {$dx + 1.6}] [expr {$top + 0.6}]
-via via2 [expr {$dx + 1.4}] [expr {$top + 0.2}] [expr {$top + 0.4}]
-riser ch4 srcn [expr {$dx + 1.4}] [expr {$top + 0.2}] [expr {$top + 0.4}]
+# Rdeg lies across the centre line with one end towards each source
+set y [expr {$ybase(top) + 1.0}]
+resistor xrdeg rhigh 0 $y 2 0.8 90
+foreach {net x} {srcp -0.64 srcn 0.64} {
+    via via2 $x [expr {$y - 0.1}] [expr {$y + 0.1}]
+    riser ch5 $net $x [expr {$y - 0.1}] [expr {$y + 0.1}]
+}
 
-# TAIL GATE DECOUPLING
-set cx 36.0
-set cy [expr {$ybase(resistor) + 10.0}]
-box values 0 0 0 0
-magic::gencell sg13g2::cap_cmim xcbias w 16 l 16
-set def [instance list celldef xcbias]
-delete
-getcell $def child 0 0 parent [f $cx]um [f $cy]um
-rect metal6 [expr {$cx - 12.3}] [expr {$cy - 1.0}] [expr {$cx - 7.0}] [expr {$cy + 1.0}]
-rect metal5 [expr {$cx - 12.0}] [expr {$cy - 0.52}] [expr {$cx - 10.96}] [expr {$cy + 0.52}]
-rect via5 [expr {$cx - 11.79}] [expr {$cy - 0.31}] [expr {$cx - 11.17}] [expr {$cy + 0.31}]
-spine pbias [expr {$cx - 11.48}] ch4 "" $cy
-spine VDD $cx ch4 "" [expr {$cy - 8.0}]
+# CAPACITORS
+set cx 30.0
+set cy [expr {$ybase(top) + 13.0}]
+set px [mim xcbias 24 $cx $cy]
+spine pbias $px ch4 "" $cy
+spine VDD $cx ch5 "" [expr {$cy - 8.0}]
+
+# Start-up capacitors over the kick, each plate straight down to its track
+set cy [expr {$ybase(block) + 2.4 + 2 * $pitch + 3.2}]
+set px [mim xbiasokc 4 [expr {$startx + 5.0}] $cy]
+spine biasok $px ch2 "" $cy
+spine VSS [expr {$startx + 5.0}] ch2 "" $cy
+set px [mim xstartkc 3 [expr {$startx + 13.0}] $cy]
+spine startkick $px ch2 "" $cy
+spine VDD [expr {$startx + 13.0}] chv "" $cy
+spine pbias [expr {$startx + 18.5}] {ch2:3 ch4}
 
 # SPINES
-spine VSS -58.5 {ch1 ch1:2 ch2 ch4} 1.5
-spine VSS 58.5 {ch1 ch1:2 ch2 ch4} 1.5
-spine VDD -59.4 {ch1 ch3 ch3:2 ch4}
+spine VSS -58.5 {ch1 ch1:2 ch2 ch4 ch5} 1.5
+spine VSS 58.5 {ch1 ch1:2 ch2 ch4 ch5} 1.5
+spine VDD -59.4 {ch1 ch3 ch3:2 ch4 ch5}
 set x -60.0
 foreach net {TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 trimb4 trimb3 trimb2 trimb1 trimb0} {
     spine $net $x {ch1 ch2 ch2:2}
     set x [expr {$x - 0.6}]
 }
-spine vref -66.0 {ch1 ch2 ch4}
+spine vref -66.0 {ch1 ch2 ch4 ch5}
 spine loop -66.6 {ch2 ch4}
-spine pbias -67.2 {ch2 ch4}
+spine pbias -67.2 {ch2:1 ch4}
 spine tailon -67.8 {ch2 ch4}
-spine srcp -1.6 {ch3 ch4}
-spine srcn 1.6 {ch3 ch4}
+spine tailonb -68.4 {ch2 ch4}
+spine srcp -1.6 {ch3 ch4 ch5}
+spine srcn 1.6 {ch3 ch4 ch5}
+spine midp -9.8 {ch1 ch2}
+spine midn 9.8 {ch1 ch2}
+spine undecided [f [expr {$blockx + 4.5}]] {ch2 chv}
 # Shared logic nets: each spine sits over the middle of its straps in the left rows, 2 um
 # from the next, since closer spines coupled neighbouring nets by up to 14 fF
 set taken [lmap s $spines {lindex $s 1}]
@@ -729,17 +795,13 @@ foreach net [lrange $shared 10 end] {
 }
 
 # Block supply and shields
-foreach x [list [expr {$blockx + 0.3}] -12.5 [expr {$bend - 1.0}]] {
+foreach x [list [expr {$blockx + 0.3}] -12.5 [expr {$startx + 21.0}]] {
     spine VDD [f $x] {chv ch3}
 }
 spine VSS 0.0 {ch2 ch2:3 ch2:4 ch2:5 ch2:6 ch2:7}
-foreach alias {3 4} {
-    reach ch2 VSS:$alias -4.5
-    reach ch2 VSS:$alias [expr {$placed(xresetn) + 0.6}]
-}
-foreach alias {5 6 7} {
-    reach ch2 VSS:$alias [expr {$placed(xbuf1pn) + 0.6}]
-    reach ch2 VSS:$alias [expr {$placed(xpren) + 0.6}]
+foreach alias {3 4 5 6 7} {
+    reach ch2 VSS:$alias -16.0
+    reach ch2 VSS:$alias 16.0
 }
 # Integrating nodes rise from their buses on TopMetal2 either side of the centre line
 set y [expr {[track ch4 intn] + 1.2}]
@@ -755,8 +817,14 @@ foreach chan {ch2 ch4} {
 }
 spine VSS 0.0 {ch4 ch4:3 ch4:4 ch4:5}
 foreach alias {3 4 5} {
-    reach ch4 VSS:$alias -14.0
-    reach ch4 VSS:$alias 14.0
+    reach ch4 VSS:$alias -24.0
+    reach ch4 VSS:$alias 24.0
+}
+
+# Matched pairs
+foreach {chan netp netn} {ch1 midp midn ch2 midp midn ch2 latp latn ch2 intp intn ch4 intp intn
+        ch3 srcp srcn ch4 srcp srcn ch5 srcp srcn} {
+    mirror $chan $netp $netn
 }
 
 route

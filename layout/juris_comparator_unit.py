@@ -3,14 +3,26 @@ import sys
 
 import pya
 
-# Magic writes rppd without EXTBlock, so it is added over every resistor body here.
+# Magic writes rppd without EXTBlock and rhigh without EXTBlock or nSD, so they are added here:
+# EXTBlock over the rppd bodies, and over a rhigh both layers where the cell has its pSD, as the
+# kit's PCell draws them.
 if "mode" in globals() and mode == "extblock":
     layout = pya.Layout()
     layout.read(gds)
     top = layout.top_cell()
-    bodies = pya.Region(top.begin_shapes_rec(layout.layer(128, 0)))
+    bodies = pya.Region()
+    shapes = top.begin_shapes_rec(layout.layer(128, 0))
+    while not shapes.at_end():
+        if layout.cell(shapes.cell_index()).name.startswith("rppd"):
+            bodies.insert(shapes.shape().polygon.transformed(shapes.trans()))
+        shapes.next()
     block = bodies.sized(200, 610).sized(160).sized(-160)
     top.shapes(layout.layer(111, 0)).insert(block)
+    for cell in layout.each_cell():
+        if cell.name.startswith("rhigh"):
+            implant = pya.Region(cell.shapes(layout.layer(14, 0)))
+            cell.shapes(layout.layer(7, 0)).insert(implant)
+            cell.shapes(layout.layer(111, 0)).insert(implant)
     layout.write(gds)
     sys.exit(0)
 
