@@ -396,7 +396,7 @@ proc route {} {
 # FLOORPLAN
 set ybase(switch) 9.6
 channel ch1 12.0 {VSS VDD TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 trimb0 trimb1 trimb2 trimb3 trimb4
-    tailon1 stackp stackn readya readyb vref midp midn VSS:2}
+    tailon1 stackp stackn readya readyb vref VSS:3 midp midn VSS:2}
 set ybase(nlogic) 23.8
 # The clock, trim and bias logic keeps a track on each side of the channel for every net its
 # two rows share, joined by a spine. The latch block beside it has short rows close together
@@ -798,6 +798,9 @@ foreach net [lrange $shared 10 end] {
 foreach x [list [expr {$blockx + 0.3}] -12.5 [expr {$startx + 21.0}]] {
     spine VDD [f $x] {chv ch3}
 }
+spine VSS 0.0 {ch1:3 ch1:2}
+reach ch1 VSS:3 -11.0
+reach ch1 VSS:3 11.0
 spine VSS 0.0 {ch2 ch2:3 ch2:4 ch2:5 ch2:6 ch2:7}
 foreach alias {3 4 5 6 7} {
     reach ch2 VSS:$alias -16.0
@@ -817,8 +820,8 @@ foreach chan {ch2 ch4} {
 }
 spine VSS 0.0 {ch4 ch4:3 ch4:4 ch4:5}
 foreach alias {3 4 5} {
-    reach ch4 VSS:$alias -24.0
-    reach ch4 VSS:$alias 24.0
+    reach ch4 VSS:$alias -32.0
+    reach ch4 VSS:$alias 32.0
 }
 
 # Matched pairs
@@ -826,6 +829,10 @@ foreach {chan netp netn} {ch1 midp midn ch2 midp midn ch2 latp latn ch2 intp int
         ch3 srcp srcn ch4 srcp srcn ch5 srcp srcn} {
     mirror $chan $netp $netn
 }
+# The intn bus crosses the plate straps of every trim column and takes about 7 fF more from
+# the array than intp does, so the intp track in ch4 runs on past its mirror image.
+set intpstub 22.5             ;# um, about 0.31 fF/um between the shields
+reach ch4 intp [expr {[tcl::mathfunc::min {*}$reach(ch4,intp)] - $intpstub}]
 
 route
 
