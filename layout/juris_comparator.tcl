@@ -401,13 +401,15 @@ set ybase(nlogic) 23.8
 # The clock, trim and bias logic keeps a track on each side of the channel for every net its
 # two rows share, joined by a spine. The latch block beside it has short rows close together
 # and one track a net in the lower slots, where the integrating, latch and middle nodes lie
-# between static tracks. The start-up devices right of the block reuse the lower slots.
+# between static tracks. The start-up devices right of the block reuse the lower slots, and
+# their stretch of pbias (pbias:3) reaches ch4 by a spine of its own, apart from the logic's
+# (pbias:1). A dash is an empty slot.
 set shared {TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 trimb0 trimb1 trimb2 trimb3 trimb4 CLKC clkb clkd
     tailon tailonb}
 set lower {VSS {intp undecidedm biasok TRIM0} {VSS:3 RDY TRIM1} {intn OUTP startkick TRIM2}
     {VSS:4 OUTN TRIM3} {latchs setp pbias:3 TRIM4} {VSS:5 undecided trimb0} {latp setn trimb1}
-    {VSS:6 trimb2} {latn trimb3} {VSS:7 trimb4} {midp tailon} {midn tailonb} {reset loop} clkd
-    decp decn CLKC clkb pbias:1 vref}
+    {VSS:6 trimb2} {latn trimb3} {VSS:7 trimb4} midp {midn tailonb} {reset tailon} clkd decp decn
+    CLKC clkb VSS:8 loop vref pbias:1}
 set upper {tailon:2 tailonb:2 clkb:2 trimb4:2 CLKC:2 trimb3:2 trimb2:2 trimb1:2 trimb0:2 TRIM4:2
     TRIM3:2 TRIM2:2 clkd:2 TRIM1:2 TRIM0:2}
 channel ch2 29.2 [concat $lower [lrepeat [expr {60 - [llength $lower] - [llength $upper]}] -] $upper]
@@ -767,11 +769,15 @@ foreach net {TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 trimb4 trimb3 trimb2 trimb1 trimb0} {
     spine $net $x {ch1 ch2 ch2:2}
     set x [expr {$x - 0.6}]
 }
-spine vref -66.0 {ch1 ch2 ch4 ch5}
-spine loop -66.6 {ch2 ch4}
-spine pbias -67.2 {ch2:1 ch4}
-spine tailon -67.8 {ch2 ch4}
-spine tailonb -68.4 {ch2 ch4}
+# The bias nets keep a VSS spine between them and the trim lines, since 4.5 fF from trimb0 to
+# vref moved the bias at every change of bit 0 and spread the trim steps.
+spine VSS -66.0 {ch1 ch2 ch2:8 ch4 ch5}
+reach ch2 VSS:8 -50.0
+spine vref -66.6 {ch1 ch2 ch4 ch5}
+spine loop -67.2 {ch2 ch4}
+spine pbias -67.8 {ch2:1 ch4}
+spine tailon -68.4 {ch2 ch4}
+spine tailonb -69.0 {ch2 ch4}
 spine srcp -1.6 {ch3 ch4 ch5}
 spine srcn 1.6 {ch3 ch4 ch5}
 spine midp -9.8 {ch1 ch2}
@@ -830,8 +836,9 @@ foreach {chan netp netn} {ch1 midp midn ch2 midp midn ch2 latp latn ch2 intp int
     mirror $chan $netp $netn
 }
 # The intn bus crosses the plate straps of every trim column and takes about 7 fF more from
-# the array than intp does, so the intp track in ch4 runs on past its mirror image.
-set intpstub 22.5             ;# um, about 0.31 fF/um between the shields
+# the array than intp does, so the intp track in ch4 runs on past its mirror image. The length
+# sets the offset at mid code, which is nulled with intp about 2 fF under intn.
+set intpstub 17.5             ;# um, about 0.31 fF/um between the shields
 reach ch4 intp [expr {[tcl::mathfunc::min {*}$reach(ch4,intp)] - $intpstub}]
 
 route
