@@ -715,7 +715,6 @@ proc resistor {name type x centre w l {orient ""}} {
 # both ends sit at the bottom.
 set bars 28
 set centre [expr {$ybase(top) + 13.2}]
-set gatechan -
 for {set k 0} {$k < $bars} {incr k} {
     set barx($k) [expr {-60.0 + 1.2 * $k}]
     lassign [resistor xrb_$k rppd $barx($k) $centre 0.5 25] bottom top
