@@ -18,10 +18,10 @@ set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
 set_load 0.01 [all_outputs]
 
 # INPUTS
-# cmp comes from the comparator, which decides on the rising edge of cmp_clk within 3 ns at
-# the slow corner; 1 ns more covers its output latch and the wire. It is stored on the
-# falling edge of clk.
-set_input_delay -clock cmp_clk -max 4.0 [get_ports cmp]
+# cmp comes from the comparator, whose extracted cell reaches RDY 2.84 ns after cmp_clk rises
+# at the slow corner, its worst (comparator_decide); 0.36 ns more covers its SR latch and the
+# wire. It is stored on the falling edge of clk.
+set_input_delay -clock cmp_clk -max 3.2 [get_ports cmp]
 set_input_delay -clock cmp_clk -min 0.0 [get_ports cmp]
 
 # rst_n comes from the testbench, which moves it away from the clock edges.

@@ -73,14 +73,14 @@ xinp intn INP srcp VDD sg13_lv_pmos w=128u l=0.13u ng=16 as=26.72p ad=24.32p ps=
 xinn intp INN srcn VDD sg13_lv_pmos w=128u l=0.13u ng=16 as=26.72p ad=24.32p ps=150.7u pd=134.1u
 xresetp intp reset VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xresetn intn reset VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xfixp intp VSS cap_cmim w=4u l=4u ; centres the step between 2.0 and 2.87 mV
-xfixn intn VSS cap_cmim w=4u l=4u
+xfixp intp VSS cap_cmim w=2u l=2u ; centres the step in its window with the drawn wiring
+xfixn intn VSS cap_cmim w=2u l=2u
 
 * TRIM
 * Offset binary: bit i puts 2^i units on intp when set and on intn when clear. Each unit
 * is a separate small cap_cmim with two switch fingers of its own, so every bit scales exactly.
-* The unit is 1.34 um rather than near the 1.14 um minimum, because the drawn wiring on intp
-* and intn would otherwise pull the step well below its target.
+* The unit is 1.61 um rather than near the 1.14 um minimum, because the drawn wiring on intp
+* and intn (about 94 fF each) would otherwise pull the step under 2.0 mV.
 * Bits 2 to 4 are split into columns of two units with a switch and plate each, because
 * plate wiring that joined the columns made an open switch leave much of its bit in place.
 * BIT 0
@@ -88,17 +88,17 @@ xtrimi0n trimb0 TRIM0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps
 xtrimi0p trimb0 TRIM0 VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xtrimsp0 platep0 TRIM0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=2 as=0.102p ad=0.057p ps=1.96u pd=1.06u ; two 0.15u fingers per unit
 xtrimsn0 platen0 trimb0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=2 as=0.102p ad=0.057p ps=1.96u pd=1.06u
-xtrimp0_0 intp platep0 cap_cmim w=1.34u l=1.34u
-xtrimn0_0 intn platen0 cap_cmim w=1.34u l=1.34u
+xtrimp0_0 intp platep0 cap_cmim w=1.61u l=1.61u
+xtrimn0_0 intn platen0 cap_cmim w=1.61u l=1.61u
 * BIT 1
 xtrimi1n trimb1 TRIM1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xtrimi1p trimb1 TRIM1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xtrimsp1 platep1 TRIM1 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=4 as=0.159p ad=0.114p ps=3.02u pd=2.12u
 xtrimsn1 platen1 trimb1 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=4 as=0.159p ad=0.114p ps=3.02u pd=2.12u
-xtrimp1_0 intp platep1 cap_cmim w=1.34u l=1.34u
-xtrimp1_1 intp platep1 cap_cmim w=1.34u l=1.34u
-xtrimn1_0 intn platen1 cap_cmim w=1.34u l=1.34u
-xtrimn1_1 intn platen1 cap_cmim w=1.34u l=1.34u
+xtrimp1_0 intp platep1 cap_cmim w=1.61u l=1.61u
+xtrimp1_1 intp platep1 cap_cmim w=1.61u l=1.61u
+xtrimn1_0 intn platen1 cap_cmim w=1.61u l=1.61u
+xtrimn1_1 intn platen1 cap_cmim w=1.61u l=1.61u
 * BIT 2
 xtrimi2n trimb2 TRIM2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xtrimi2p trimb2 TRIM2 VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
@@ -106,14 +106,14 @@ xtrimsp2_0 platep2_0 TRIM2 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=4 as=0.159p ad
 xtrimsp2_1 platep2_1 TRIM2 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=4 as=0.159p ad=0.114p ps=3.02u pd=2.12u
 xtrimsn2_0 platen2_0 trimb2 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=4 as=0.159p ad=0.114p ps=3.02u pd=2.12u
 xtrimsn2_1 platen2_1 trimb2 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=4 as=0.159p ad=0.114p ps=3.02u pd=2.12u
-xtrimp2_0 intp platep2_0 cap_cmim w=1.34u l=1.34u
-xtrimp2_1 intp platep2_0 cap_cmim w=1.34u l=1.34u
-xtrimp2_2 intp platep2_1 cap_cmim w=1.34u l=1.34u
-xtrimp2_3 intp platep2_1 cap_cmim w=1.34u l=1.34u
-xtrimn2_0 intn platen2_0 cap_cmim w=1.34u l=1.34u
-xtrimn2_1 intn platen2_0 cap_cmim w=1.34u l=1.34u
-xtrimn2_2 intn platen2_1 cap_cmim w=1.34u l=1.34u
-xtrimn2_3 intn platen2_1 cap_cmim w=1.34u l=1.34u
+xtrimp2_0 intp platep2_0 cap_cmim w=1.61u l=1.61u
+xtrimp2_1 intp platep2_0 cap_cmim w=1.61u l=1.61u
+xtrimp2_2 intp platep2_1 cap_cmim w=1.61u l=1.61u
+xtrimp2_3 intp platep2_1 cap_cmim w=1.61u l=1.61u
+xtrimn2_0 intn platen2_0 cap_cmim w=1.61u l=1.61u
+xtrimn2_1 intn platen2_0 cap_cmim w=1.61u l=1.61u
+xtrimn2_2 intn platen2_1 cap_cmim w=1.61u l=1.61u
+xtrimn2_3 intn platen2_1 cap_cmim w=1.61u l=1.61u
 * BIT 3
 xtrimi3n trimb3 TRIM3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xtrimi3p trimb3 TRIM3 VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
@@ -125,22 +125,22 @@ xtrimsn3_0 platen3_0 trimb3 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=4 as=0.159p a
 xtrimsn3_1 platen3_1 trimb3 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=4 as=0.159p ad=0.114p ps=3.02u pd=2.12u
 xtrimsn3_2 platen3_2 trimb3 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=4 as=0.159p ad=0.114p ps=3.02u pd=2.12u
 xtrimsn3_3 platen3_3 trimb3 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=4 as=0.159p ad=0.114p ps=3.02u pd=2.12u
-xtrimp3_0 intp platep3_0 cap_cmim w=1.34u l=1.34u
-xtrimp3_1 intp platep3_0 cap_cmim w=1.34u l=1.34u
-xtrimp3_2 intp platep3_1 cap_cmim w=1.34u l=1.34u
-xtrimp3_3 intp platep3_1 cap_cmim w=1.34u l=1.34u
-xtrimp3_4 intp platep3_2 cap_cmim w=1.34u l=1.34u
-xtrimp3_5 intp platep3_2 cap_cmim w=1.34u l=1.34u
-xtrimp3_6 intp platep3_3 cap_cmim w=1.34u l=1.34u
-xtrimp3_7 intp platep3_3 cap_cmim w=1.34u l=1.34u
-xtrimn3_0 intn platen3_0 cap_cmim w=1.34u l=1.34u
-xtrimn3_1 intn platen3_0 cap_cmim w=1.34u l=1.34u
-xtrimn3_2 intn platen3_1 cap_cmim w=1.34u l=1.34u
-xtrimn3_3 intn platen3_1 cap_cmim w=1.34u l=1.34u
-xtrimn3_4 intn platen3_2 cap_cmim w=1.34u l=1.34u
-xtrimn3_5 intn platen3_2 cap_cmim w=1.34u l=1.34u
-xtrimn3_6 intn platen3_3 cap_cmim w=1.34u l=1.34u
-xtrimn3_7 intn platen3_3 cap_cmim w=1.34u l=1.34u
+xtrimp3_0 intp platep3_0 cap_cmim w=1.61u l=1.61u
+xtrimp3_1 intp platep3_0 cap_cmim w=1.61u l=1.61u
+xtrimp3_2 intp platep3_1 cap_cmim w=1.61u l=1.61u
+xtrimp3_3 intp platep3_1 cap_cmim w=1.61u l=1.61u
+xtrimp3_4 intp platep3_2 cap_cmim w=1.61u l=1.61u
+xtrimp3_5 intp platep3_2 cap_cmim w=1.61u l=1.61u
+xtrimp3_6 intp platep3_3 cap_cmim w=1.61u l=1.61u
+xtrimp3_7 intp platep3_3 cap_cmim w=1.61u l=1.61u
+xtrimn3_0 intn platen3_0 cap_cmim w=1.61u l=1.61u
+xtrimn3_1 intn platen3_0 cap_cmim w=1.61u l=1.61u
+xtrimn3_2 intn platen3_1 cap_cmim w=1.61u l=1.61u
+xtrimn3_3 intn platen3_1 cap_cmim w=1.61u l=1.61u
+xtrimn3_4 intn platen3_2 cap_cmim w=1.61u l=1.61u
+xtrimn3_5 intn platen3_2 cap_cmim w=1.61u l=1.61u
+xtrimn3_6 intn platen3_3 cap_cmim w=1.61u l=1.61u
+xtrimn3_7 intn platen3_3 cap_cmim w=1.61u l=1.61u
 * BIT 4
 xtrimi4n trimb4 TRIM4 VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xtrimi4p trimb4 TRIM4 VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
@@ -160,45 +160,45 @@ xtrimsn4_4 platen4_4 trimb4 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=4 as=0.159p a
 xtrimsn4_5 platen4_5 trimb4 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=4 as=0.159p ad=0.114p ps=3.02u pd=2.12u
 xtrimsn4_6 platen4_6 trimb4 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=4 as=0.159p ad=0.114p ps=3.02u pd=2.12u
 xtrimsn4_7 platen4_7 trimb4 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=4 as=0.159p ad=0.114p ps=3.02u pd=2.12u
-xtrimp4_0 intp platep4_0 cap_cmim w=1.34u l=1.34u
-xtrimp4_1 intp platep4_0 cap_cmim w=1.34u l=1.34u
-xtrimp4_2 intp platep4_1 cap_cmim w=1.34u l=1.34u
-xtrimp4_3 intp platep4_1 cap_cmim w=1.34u l=1.34u
-xtrimp4_4 intp platep4_2 cap_cmim w=1.34u l=1.34u
-xtrimp4_5 intp platep4_2 cap_cmim w=1.34u l=1.34u
-xtrimp4_6 intp platep4_3 cap_cmim w=1.34u l=1.34u
-xtrimp4_7 intp platep4_3 cap_cmim w=1.34u l=1.34u
-xtrimp4_8 intp platep4_4 cap_cmim w=1.34u l=1.34u
-xtrimp4_9 intp platep4_4 cap_cmim w=1.34u l=1.34u
-xtrimp4_10 intp platep4_5 cap_cmim w=1.34u l=1.34u
-xtrimp4_11 intp platep4_5 cap_cmim w=1.34u l=1.34u
-xtrimp4_12 intp platep4_6 cap_cmim w=1.34u l=1.34u
-xtrimp4_13 intp platep4_6 cap_cmim w=1.34u l=1.34u
-xtrimp4_14 intp platep4_7 cap_cmim w=1.34u l=1.34u
-xtrimp4_15 intp platep4_7 cap_cmim w=1.34u l=1.34u
-xtrimn4_0 intn platen4_0 cap_cmim w=1.34u l=1.34u
-xtrimn4_1 intn platen4_0 cap_cmim w=1.34u l=1.34u
-xtrimn4_2 intn platen4_1 cap_cmim w=1.34u l=1.34u
-xtrimn4_3 intn platen4_1 cap_cmim w=1.34u l=1.34u
-xtrimn4_4 intn platen4_2 cap_cmim w=1.34u l=1.34u
-xtrimn4_5 intn platen4_2 cap_cmim w=1.34u l=1.34u
-xtrimn4_6 intn platen4_3 cap_cmim w=1.34u l=1.34u
-xtrimn4_7 intn platen4_3 cap_cmim w=1.34u l=1.34u
-xtrimn4_8 intn platen4_4 cap_cmim w=1.34u l=1.34u
-xtrimn4_9 intn platen4_4 cap_cmim w=1.34u l=1.34u
-xtrimn4_10 intn platen4_5 cap_cmim w=1.34u l=1.34u
-xtrimn4_11 intn platen4_5 cap_cmim w=1.34u l=1.34u
-xtrimn4_12 intn platen4_6 cap_cmim w=1.34u l=1.34u
-xtrimn4_13 intn platen4_6 cap_cmim w=1.34u l=1.34u
-xtrimn4_14 intn platen4_7 cap_cmim w=1.34u l=1.34u
-xtrimn4_15 intn platen4_7 cap_cmim w=1.34u l=1.34u
+xtrimp4_0 intp platep4_0 cap_cmim w=1.61u l=1.61u
+xtrimp4_1 intp platep4_0 cap_cmim w=1.61u l=1.61u
+xtrimp4_2 intp platep4_1 cap_cmim w=1.61u l=1.61u
+xtrimp4_3 intp platep4_1 cap_cmim w=1.61u l=1.61u
+xtrimp4_4 intp platep4_2 cap_cmim w=1.61u l=1.61u
+xtrimp4_5 intp platep4_2 cap_cmim w=1.61u l=1.61u
+xtrimp4_6 intp platep4_3 cap_cmim w=1.61u l=1.61u
+xtrimp4_7 intp platep4_3 cap_cmim w=1.61u l=1.61u
+xtrimp4_8 intp platep4_4 cap_cmim w=1.61u l=1.61u
+xtrimp4_9 intp platep4_4 cap_cmim w=1.61u l=1.61u
+xtrimp4_10 intp platep4_5 cap_cmim w=1.61u l=1.61u
+xtrimp4_11 intp platep4_5 cap_cmim w=1.61u l=1.61u
+xtrimp4_12 intp platep4_6 cap_cmim w=1.61u l=1.61u
+xtrimp4_13 intp platep4_6 cap_cmim w=1.61u l=1.61u
+xtrimp4_14 intp platep4_7 cap_cmim w=1.61u l=1.61u
+xtrimp4_15 intp platep4_7 cap_cmim w=1.61u l=1.61u
+xtrimn4_0 intn platen4_0 cap_cmim w=1.61u l=1.61u
+xtrimn4_1 intn platen4_0 cap_cmim w=1.61u l=1.61u
+xtrimn4_2 intn platen4_1 cap_cmim w=1.61u l=1.61u
+xtrimn4_3 intn platen4_1 cap_cmim w=1.61u l=1.61u
+xtrimn4_4 intn platen4_2 cap_cmim w=1.61u l=1.61u
+xtrimn4_5 intn platen4_2 cap_cmim w=1.61u l=1.61u
+xtrimn4_6 intn platen4_3 cap_cmim w=1.61u l=1.61u
+xtrimn4_7 intn platen4_3 cap_cmim w=1.61u l=1.61u
+xtrimn4_8 intn platen4_4 cap_cmim w=1.61u l=1.61u
+xtrimn4_9 intn platen4_4 cap_cmim w=1.61u l=1.61u
+xtrimn4_10 intn platen4_5 cap_cmim w=1.61u l=1.61u
+xtrimn4_11 intn platen4_5 cap_cmim w=1.61u l=1.61u
+xtrimn4_12 intn platen4_6 cap_cmim w=1.61u l=1.61u
+xtrimn4_13 intn platen4_6 cap_cmim w=1.61u l=1.61u
+xtrimn4_14 intn platen4_7 cap_cmim w=1.61u l=1.61u
+xtrimn4_15 intn platen4_7 cap_cmim w=1.61u l=1.61u
 
 * DUMMY UNIT
 * One unit held on at intn and one held off at intp cancel the half step of code 16.
 xdummysp dummyp VSS VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=2 as=0.102p ad=0.057p ps=1.96u pd=1.06u
 xdummysn dummyn VDD VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=2 as=0.102p ad=0.057p ps=1.96u pd=1.06u
-xdummyp intp dummyp cap_cmim w=1.34u l=1.34u
-xdummyn intn dummyn cap_cmim w=1.34u l=1.34u
+xdummyp intp dummyp cap_cmim w=1.61u l=1.61u
+xdummyn intn dummyn cap_cmim w=1.61u l=1.61u
 
 * STRONGARM LATCH
 xltail latchs clkd VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
@@ -208,8 +208,8 @@ xlnp latp latn midp VSS sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36
 xlnn latn latp midn VSS sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u
 xlpp latp latn VDD VDD sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xlpn latn latp VDD VDD sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
-xprep latp clkd VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; small injection
-xpren latn clkd VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xprep latp clkd VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; holds the high side near VDD as the other recharges
+xpren latn clkd VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xpremp midp clkd VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; no decision left on the stack
 xpremn midn clkd VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 

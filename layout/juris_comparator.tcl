@@ -2,7 +2,7 @@ set cell juris_comparator
 set unit juris_trim_unit
 set pitch 0.5                ;# channel track pitch
 set column 3.3               ;# trim column pitch, set by the TopMetal1 spacing
-set unitsize 1.34            ;# trim unit side
+set unitsize 1.61            ;# trim unit side
 
 # TRIM UNIT
 # Magic's cap_cmim stops at 2 um, so the unit comes from the kit's KLayout PCell.
@@ -429,9 +429,11 @@ set ybase(top) [expr {$ybase(long) + 2.4 + [llength $channets(ch5)] * $pitch + 1
 # column holding two units of one bit with a switch and plate of its own. The outer columns
 # hold bit 0 over the dummy unit.
 set bits {mixed 4 3 4 4 2 4 3 4 1 4 3 4 2 3 4}
-# The two units of a column are 2.8 um apart, which keeps the upper unit's TopMetal1
-# clear of the intn bus by the TopMetal1 spacing.
-set unitspace 2.8
+# The bottom plates of the outer columns' two units are kept 0.27 um apart, over the Metal5
+# spacing, and the intn bus sits above the intp columns' TopMetal1 by the TopMetal1 spacing.
+set unitspace [expr {$unitsize + 1.47}]
+set ptop [expr {$unitspace + $unitsize + 0.16}]
+set nbus [expr {$ptop + 1.7}]
 proc columnx {i} { expr {($i - 15.5) * $::column} }
 
 set gatechan ch1
@@ -472,9 +474,9 @@ for {set i 0} {$i < 32} {incr i} {
 
     # Top plates: intp columns reach down to their bus, intn columns up to theirs
     if {$side eq "p"} {
-        rect metal6 [expr {$x - 0.82}] -3.7 [expr {$x + 0.82}] 4.3
+        rect metal6 [expr {$x - 0.82}] -3.7 [expr {$x + 0.82}] $ptop
     } else {
-        rect metal6 [expr {$x - 0.82}] -0.36 [expr {$x + 0.82}] 7.7
+        rect metal6 [expr {$x - 0.82}] -0.36 [expr {$x + 0.82}] [expr {$nbus + 1.7}]
     }
 }
 
@@ -498,15 +500,15 @@ tap p -55.6 55.6 [expr {$ybase(switch) + 1.6}] VSS ch1 [lmap key [array names ta
 # Fixed capacitors and top-plate buses
 foreach {name x} {xfixp -58.5 xfixn 58.5} {
     box values 0 0 0 0
-    magic::gencell sg13g2::cap_cmim $name w 4 l 4
+    magic::gencell sg13g2::cap_cmim $name w 2 l 2
     set def [instance list celldef $name]
     delete
     getcell $def child 0 0 parent [f $x]um 1.5um
 }
 rect metal6 -59.5 -3.7 -57.5 2.5
 rect metal6 -59.5 -3.7 48.67 -2.05
-rect metal6 57.5 0.5 59.5 7.7
-rect metal6 -48.99 6.0 59.5 7.7
+rect metal6 57.5 0.5 59.5 [expr {$nbus + 1.7}]
+rect metal6 -48.99 $nbus 59.5 [expr {$nbus + 1.7}]
 
 # CLOCK, TRIM AND BIAS LOGIC
 set n sg13_lv_nmos
@@ -590,14 +592,14 @@ set pcentre [list \
     [list xbuf1pp $p 0.8 0.13 1 decp VDD latp] \
     [list xlpdummy1 $p 0.3 0.13 1 VDD VDD VDD up 1] \
     [list xpremp $p 0.3 0.13 1 midp VDD clkd] \
-    [list xprep $p 0.3 0.13 1 latp VDD clkd] \
+    [list xprep $p 0.6 0.13 1 latp VDD clkd] \
     [list xlpdummy2 $p 0.75 0.13 1 VDD VDD VDD up 1] \
     [list xlpp_a $p 0.75 0.13 1 latp VDD latn] \
     [list xlpn_a $p 0.75 0.13 1 latn VDD latp] \
     [list xlpn_b $p 0.75 0.13 1 latn VDD latp] \
     [list xlpp_b $p 0.75 0.13 1 latp VDD latn] \
     [list xlpdummy3 $p 0.75 0.13 1 VDD VDD VDD up 1] \
-    [list xpren $p 0.3 0.13 1 latn VDD clkd] \
+    [list xpren $p 0.6 0.13 1 latn VDD clkd] \
     [list xpremn $p 0.3 0.13 1 midn VDD clkd] \
     [list xlpdummy4 $p 0.3 0.13 1 VDD VDD VDD up 1] \
     [list xbuf1np $p 0.8 0.13 1 decn VDD latn] \
@@ -815,10 +817,10 @@ foreach alias {3 4 5 6 7} {
 set y [expr {[track ch4 intn] + 1.2}]
 rect metal6 -4.0 -4.2 -2.0 -2.05
 rect via6 -4.0 -4.2 -2.0 -2.2
-rect metal6 0.83 6.0 5.77 8.0
-rect via6 2.0 6.0 4.0 8.0
+rect metal6 0.83 $nbus 5.77 [expr {$nbus + 2.0}]
+rect via6 2.0 $nbus 4.0 [expr {$nbus + 2.0}]
 rect metal7 -4.0 -4.2 -2.0 $y
-rect metal7 2.0 6.0 4.0 $y
+rect metal7 2.0 $nbus 4.0 $y
 foreach chan {ch2 ch4} {
     drop intp -3.0 $chan
     drop intn 3.0 $chan

@@ -68,7 +68,7 @@ juris_sar is synthesised and placed and routed by the kit's stock OpenROAD flow 
 |---|---|
 | clk | 64 MHz |
 | cmp_clk | generated clock through the gate alone, which leaves the block |
-| cmp | arrives 4.0 ns after cmp_clk rises (3 ns decision and 1 ns for the latch and wire) |
+| cmp | arrives 3.2 ns after cmp_clk rises (2.84 ns decision of the extracted comparator at slow, and 0.36 ns for its SR latch and the wire) |
 | sample, dp, dn | settle within 2 ns of the falling edge of clk |
 | rst_n, code, valid | 20% of the period |
 

@@ -39,3 +39,7 @@ The trim shields that took the clock edge off latp and latn (see the drawn overs
 | fast | 1.75 ns |
 
 The second attempt, the compact latch block, is in juris_comparator-decision-time-compact-block.md, and the third, on the tail current, in juris_comparator-decision-time-tail-current.md.
+
+## The second comparator
+
+The second comparator, drawn with its latch block mirrored about the centre line, meets the row. Its tails stop once the latch has decided, its buffers are wider and its ready gate is twice as wide as the first comparator's. `signoff sim signoff/juris_comparator.toml comparator_decide --corner slow` gives 2.82 ns on the cell with 1.57 um trim units and 2.84 ns with 1.61 um units and the wider latch precharge, as built (27 CPU s each). On the same cell with 1.34 um units, `signoff run signoff/juris_comparator.toml` gave 1.73, 2.82 and 1.32 ns at tt, slow and fast.

@@ -30,4 +30,14 @@ The last three change only the device sizes in the netlist, so a drawn array wit
 
 ## Fix
 
-None in the layout. The fixed capacitors alone cannot bring the step back, because even 2 um ones leave it under 2.0 mV. The schematic needs larger trim units, about 1.5 um with 2 um fixed capacitors by the estimate above, and the array redrawn for them.
+None in the layout alone. The fixed capacitors alone cannot bring the step back, because even 2 um ones leave it under 2.0 mV, so the trim units were enlarged and the array redrawn for them, with xfixp and xfixn at 2 um.
+
+With 1.5 um units, `signoff sim signoff/juris.toml comparator_trim --corner tt` on the redrawn cell gave the following (1907 CPU s).
+
+| Temperature | step_min_mv | step_max_mv | step_mean_mv | offset_mv |
+|---|---|---|---|---|
+| -40 C | 2.2 | 2.575 | 2.398 | 0.33 |
+| 27 C | 2.15 | 2.525 | 2.360 | 0.45 |
+| 85 C | 2.1 | 2.475 | 2.306 | 0.53 |
+
+The drawn steps spread more over the codes than the schematic's (2.475 to 2.6 mV at tt), and on the schematic the smallest steps at slow and -40 C and at fast and 85 C are about 0.88 and 0.9 times those at tt. Scaled alike, the 1.5 um unit would leave about 1.9 mV there. The unit was then made 1.57 um, which `signoff sim signoff/juris.toml comparator_trim --corner slow` and `--corner fast` put at 2.05 to 2.775 mV at slow (2016 CPU s) and 1.95 to 2.525 mV at fast (1871 CPU s), the smallest at fast and 85 C under its floor. The unit is now 1.61 um, which scales the step by about 1.047, for a smallest step near 2.04 mV and a largest near 2.9 mV. The figures of the cell as built are in doc/comparator.md.
