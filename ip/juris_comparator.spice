@@ -12,6 +12,8 @@ xclk3p reset clkd VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u p
 
 * BIAS
 * I = Vgs(xb1)/R falls with temperature, which keeps I*Rdeg + I/gm of the pair nearly flat.
+* The preamplifier keeps this static bias, about 1.9 uA and 7% of its clocked current, rather
+* than a capacitor tail, whose step ran out of headroom at slow (doc/comparator.md).
 xb1 loop vref VSS VSS sg13_lv_nmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; Vgs reference, vref over 0.25 V at fast
 xb2 pbias loop vref VSS sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; low Vgs keeps loop clear of VDD when cold
 xrb vref VSS VSS rppd w=0.5u l=700u ; 1 uA at tt

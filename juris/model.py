@@ -259,10 +259,10 @@ def comparator_deck(corner, codes):
     lines = ["* juris_comparator offset at a few trim codes", f'.include "{corner["header"]}"',
              f'.include "{corner["netlist"]}"', *trim_circuit(), ".control", "save v(outp) v(outn) v(clkc) v(rdy)",
              "let halfvdd = supply_v/2", 'set vhalf = "$&halfvdd"', "let readylevel = 0.9*supply_v",
-             # Each run stops once RDY is up. The SR latch starts from mid-rail at the operating point,
-             # so a low decision then shows OUTN only about 0.4 V over OUTP, and a clean one is read at
-             # a fifth of the supply. A run that never decides goes on to 8 ns.
-             'set readylevel = "$&readylevel"', "stop when v(rdy) > $readylevel", "let undecided = 0"]
+             # Each run stops once RDY is up and is read 0.5 ns later. The SR latch starts from mid-rail
+             # at the operating point, and RDY can rise before OUTP and OUTN have parted, so a clean
+             # decision is read at a fifth of the supply. A run that never decides goes on to 8 ns.
+             'set readylevel = "$&readylevel"', "let undecided = 0"]
     done = []
     for code in codes:
         centre, window, halvings = centre_expression(code, done)
@@ -277,6 +277,7 @@ def comparator_deck(corner, codes):
     lines += ["* DECISION TIME", *(f"alter vtrim{bit} = {'supply_v' if 16 >> bit & 1 else '0'}" for bit in range(5)),
               f"let level = common_v + (off_16 - {DECISION_INPUT:.6e})/2", "alter vinp = level",
               f"let level = common_v - (off_16 - {DECISION_INPUT:.6e})/2", "alter vinn = level",
+              "delete all", "stop when v(rdy) > $readylevel",
               "tran 0.1n 8n", "meas tran tdecide trig v(clkc) val=$vhalf rise=1 targ v(rdy) val=$vhalf rise=1",
               "let worst = tdecide"]
     lines += ["let decision_ns = 1e9*worst", 'echo "decision_ns = $&decision_ns"', 'echo "undecided = $&undecided"',
@@ -292,7 +293,13 @@ SEARCH = """\
     alter vinp = level
     let level = common_v - middle/2
     alter vinn = level
+    delete all
+    stop when v(rdy) > $readylevel
     tran 0.1n 8n
+    let readtime = time[length(time) - 1] + 0.5e-9
+    delete all
+    stop when time > $&readtime
+    resume
     let last = length(v(outp)) - 1
     let decided = v(outp)[last] - v(outn)[last]
     let clean = abs(decided) ge 0.2*supply_v

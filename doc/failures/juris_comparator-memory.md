@@ -77,4 +77,22 @@ In a conversion the top plates end within about one LSB of VCM, so a forcing ste
 
 ## Figure after the fix
 
-Not yet measured. No fix has been tried. ip/juris_comparator.spice and every layout are as they were when the figures above were taken.
+The second comparator precharges midp and midn, holds the pair's sources with a trickle of the tail current and ties the pair's wells to VDD (doc/comparator.md). The trim and memory benches now track for as long as a conversion does, 3.5 cycles, so that the front end's top switches bring the top plates back to VCM at slow.
+
+The trip points below, in mV at the converter's input, come from the memory bench in `.ci/run` on a clean clone of commit 7aa9426, on the redrawn cell.
+
+| Code | History | tt | slow | fast |
+|---|---|---|---|---|
+| 16 | +40 mV | -0.228 | -0.100 | -0.066 |
+| 16 | -40 mV | -0.223 | -0.105 | -0.069 |
+| 16 | late | -0.218 | -0.102 | -0.062 |
+| 16 | +850 mV | -0.335 | -0.171 | -0.172 |
+| 16 | -850 mV | -0.334 | -0.173 | -0.171 |
+| 0 | +40 mV | 44.337 | 39.699 | 38.445 |
+| 0 | -40 mV | 44.363 | 39.702 | 38.476 |
+| 31 | +40 mV | -41.847 | -37.277 | -36.005 |
+| 31 | -40 mV | -41.807 | -37.272 | -35.965 |
+| | memory_mv | 0.117 | 0.072 | 0.110 |
+| | Steps, CPU | 63, 7.8 min | 55, 9.6 min | 65, 7.3 min |
+
+comparator_memory (at most 0.2 mV) is met at every corner, against 1.756, 341.5 and 1.146 mV before. The two signs from 40 mV now differ by at most 0.04 mV at any code and corner. The full-scale histories still move the trip point at code 16 by 0.07 to 0.11 mV, alike for either sign, which is the largest spread at each corner. Since both signs move it alike, what remains follows the size of the last input and not its sign, and we have not probed it further.
