@@ -82,5 +82,5 @@ The figures below come from `.ci/run` on a clean clone of commit 7aa9426, on the
 
 trim_range, from the trim bench's five mismatch samples at tt, is 37.1 to 45.4 mV against its 28.3 mV floor.
 
-The drawn wiring raises the comparator's clocked current from 29.5 uA on the schematic to about 42 uA, so the converter draws about 45 uA at tt, over the 25 uA aimed for. The static current stays under 5% of the dynamic.
+The drawn wiring raises the comparator's clocked current from 29.5 uA on the schematic to about 42 uA, so the converter draws about 45 uA at tt, over the 25 uA aimed for. The static current stays under 5% of the dynamic, and a quarter of the rate would draw about 1.95 + 40.9/4 = 12.2 uA in the comparator.
 

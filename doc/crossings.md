@@ -2,7 +2,7 @@
 
 # Corner crossings
 
-Each block's shortest bench was run once at each crossing of process, supply, temperature and passives that the locked corners do not hold, by `signoff run crossings/juris_crossings.toml --only spec` on 2026-12-21 at commit e46f1e9. The figures come from the configured and schematic netlists that the run names, and every row is listed, failures included.
+Each block's shortest bench was run once at each crossing of process, supply, temperature and passives that the locked corners do not hold, by `signoff run crossings/juris_crossings.toml --only spec` on 2026-12-22 at commit 48a68f2. The figures come from the configured and schematic netlists that the run names, and every row is listed, failures included.
 
 | Crossing | Process | VDD (V) | Temperature (C) | Passives |
 |---|---|---|---|---|
@@ -14,16 +14,16 @@ Each block's shortest bench was run once at each crossing of process, supply, te
 
 | Row | Limit | Unit | ss_hot | ff_cold_low | ff_cold_high | ss_bcs_passives | ff_wcs_passives | Result |
 |---|---|---|---|---|---|---|---|---|
-| sampled_error | at most 0.88 | mV | 0.1214 | 0.0717 | 0.0717 | 0.0347 | 0.2447 | pass: 0.2447 mV (at most 0.88) at ff_wcs_passives; 5 values from 0.0347 to 0.2447 |
-| float_margin | at least 30 | ps | 592 | 289 | 161 | 41 | 212.9 | pass: 41 ps (at least 30) at ss_bcs_passives; 5 values from 41 to 592 |
-| bias_startup | at most 1000 | ns | 178.2 | 116.8 | 121.6 | 102.6 | 246.1 | pass: 246.116 ns (at most 1000) at ff_wcs_passives; 5 values from 102.58 to 246.12 |
-| trim_step_each_code | at least 2 | mV | 2.75 | 2 | 2.3 | 1.8 | 2.55 | fail: 1.8 mV (at least 2) at ss_bcs_passives; 5 values from 1.8 to 2.75, 1 outside |
-| trim_step_each_code_max | at most 3 | mV | 3.125 | 2.325 | 2.725 | 2.125 | 2.975 | fail: 3.125 mV (at most 3) at ss_hot; 5 values from 2.125 to 3.125, 1 outside |
+| sampled_error | at most 0.88 | mV | 0.0665 | 0.1147 | 0.1128 | 0.0873 | 0.0713 | pass: 0.1147 mV (at most 0.88) at ff_cold_low; 5 values from 0.0665 to 0.1147 |
+| float_margin | at least 30 | ps | 598 | 295 | 164 | 40 | 214 | pass: 40 ps (at least 30) at ss_bcs_passives; 5 values from 40 to 598 |
+| bias_startup | at most 1000 | ns | 335.2 | 212.4 | 218.4 | 163.1 | 618.8 | pass: 618.849 ns (at most 1000) at ff_wcs_passives; 5 values from 163.14 to 618.85 |
+| trim_step_each_code | at least 2 | mV | 2.45 | 1.8 | 2.15 | 1.55 | 2.3 | fail: 1.55 mV (at least 2) at ss_bcs_passives; 5 values from 1.55 to 2.45, 2 outside |
+| trim_step_each_code_max | at most 3 | mV | 2.875 | 2.175 | 2.625 | 1.925 | 2.775 | pass: 2.875 mV (at most 3) at ss_hot; 5 values from 1.925 to 2.875 |
 | trim_monotonic | at least 1 |  | 1 | 1 | 1 | 1 | 1 | pass: 1 (at least 1) at ss_hot; 5 values from 1 to 1 |
 | array_settling | at most 0.25 | LSB | 9.453e-05 | 4.647e-05 | 8.623e-05 | 1.872e-05 | 0.005162 | pass: 0.005162275 LSB (at most 0.25) at ff_wcs_passives; 5 values from 1.8725e-05 to 0.0051623 |
 | array_settling_p | at most 0.25 | LSB | 0.0001143 | 6.203e-05 | 8.114e-05 | 5.284e-05 | 0.005177 | pass: 0.005177201 LSB (at most 0.25) at ff_wcs_passives; 5 values from 5.2838e-05 to 0.0051772 |
-| decision_time | at most 3 | ns | 2.606 | 1.803 | 1.33 | 2.464 | 1.709 | pass: 2.60598 ns (at most 3) at ss_hot; 5 values from 1.3296 to 2.606 |
-| comparator_noise | reported | uV | 164.1 | 135.2 | 154.4 | 119.2 | 211.8 | not run |
+| decision_time | at most 3 | ns | 2.417 | 1.753 | 1.267 | 2.349 | 1.683 | pass: 2.41706 ns (at most 3) at ss_hot; 5 values from 1.2667 to 2.4171 |
+| comparator_noise | reported | uV | 138.3 | 116.8 | 134.7 | 98.09 | 172.8 | not run |
 | oxide_peak_phase | at most 100 | mV | no value | no value | no value | no value | no value | error: 1 of 5 runs gave no value: at ff_cold_high, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 21 more; see build/signoff/juris_crossings/spec/phase/ff_cold_high/run.log |
 | oxide_time_phase | at most 2 | ns | no value | no value | no value | no value | no value | error: 1 of 5 runs gave no value: at ff_cold_high, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 21 more; see build/signoff/juris_crossings/spec/phase/ff_cold_high/run.log |
 | oxide_settled_phase | at least 1 |  | no value | no value | no value | no value | no value | error: 1 of 5 runs gave no value: at ff_cold_high, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 21 more; see build/signoff/juris_crossings/spec/phase/ff_cold_high/run.log |
@@ -33,8 +33,8 @@ Each block's shortest bench was run once at each crossing of process, supply, te
 | oxide_peak_dac_settle | at most 100 | mV | 67.7 | 61.51 | 83.38 | 82.04 | 92.06 | pass: 92.06 mV (at most 100) at ff_wcs_passives; 5 values from 61.51 to 92.06 |
 | oxide_time_dac_settle | at most 2 | ns | 2.233 | 1.296 | 0.7287 | 1.614 | 1.272 | fail: 2.2326 ns (at most 2) at ss_hot; 5 values from 0.7287 to 2.2326, 1 outside |
 | oxide_settled_dac_settle | at least 1 |  | 1 | 1 | 1 | 1 | 1 | pass: 1 (at least 1) at ss_hot; 5 values from 1 to 1 |
-| oxide_peak_comparator | at most 100 | mV | 43.99 | 44.66 | 50.41 | 81.63 | 44 | pass: 81.63 mV (at most 100) at ss_bcs_passives; 5 values from 43.99 to 81.63 |
-| oxide_time_comparator | at most 2 | ns | 1.596 | 1.221 | 0.9152 | 5.374 | 1.164 | fail: 5.3738 ns (at most 2) at ss_bcs_passives; 5 values from 0.9152 to 5.3738, 1 outside |
+| oxide_peak_comparator | at most 100 | mV | 71.62 | 74.45 | 93.44 | 71.38 | 89.18 | pass: 93.44 mV (at most 100) at ff_cold_high; 5 values from 71.38 to 93.44 |
+| oxide_time_comparator | at most 2 | ns | 1.274 | 0.9978 | 0.6957 | 1.268 | 0.8646 | pass: 1.2739 ns (at most 2) at ss_hot; 5 values from 0.6957 to 1.2739 |
 | oxide_settled_comparator | at least 1 |  | 1 | 1 | 1 | 1 | 1 | pass: 1 (at least 1) at ss_hot; 5 values from 1 to 1 |
 
 Verdict of the run: FAIL.

@@ -90,40 +90,43 @@ The model leaves out the sampling (kT/C) noise, about 47 uV differential against
 
 ## Figures
 
-Every row of the specification and of the project is listed below at each corner, with its limit and where its figure comes from. The figures come from `signoff run signoff/juris.toml` on 2026-12-21, on the sources of this commit (70 minutes on 8 cores). `.ci/run` on a clean clone of commit 8d2a06d gave an identical values.csv. Rows that miss their limit are listed in signoff/pending with their reasons: trim_step, trim_step_each_code_max and oxide_time_comparator, the last out of reach after three recorded attempts. Rows under samples give the worst sample of the corner, the dnl row the share of its 40 samples that met ±0.5 LSB, and rows at three temperatures the worst temperature.
+Every row of the specification and of the project is listed below at each corner, with its limit and where its figure comes from. The figures come from `.ci/run` on a clean clone of commit 48a68f2 on 2026-12-22. Rows that miss their limit are listed in signoff/pending with their reasons: trim_step, whose mean step in one of the fifteen mismatch samples is 3.03 mV. Rows under samples give the worst sample of the corner, the dnl row the share of its 40 samples that met ±0.5 LSB, and rows at three temperatures the worst temperature.
 
 <!-- Rows below are written by `make datasheet` from build/signoff/juris/spec/values.csv. -->
 
 | Row | Limit | tt | slow | fast | Figure from |
 |---|---|---|---|---|---|
-| convert_typical | at most 2 LSB | 1 |  |  | transistors, drawn cells extracted, array schematic |
-| dc_codes | at most 2 LSB | 1 | 1 | 1 | transistors, drawn cells extracted, array schematic |
-| offset_untrimmed | -30 to 30 mV | 13.312 | 10.312 | 14.688 | transistors, drawn cells extracted, reduced array |
-| trim_step | 2 to 3 mV | 3.1875 | 1.8125 | 1.9375 | transistors, drawn cells extracted, reduced array |
-| offset_trimmed | -2 to 2 mV | -1.4173 | 0.6411 | -1.7016 | transistors, drawn cells extracted, reduced array |
-| offset_trimmed_typical (stretch) | -1 to 1 mV | -1.4173 |  |  | transistors, drawn cells extracted, reduced array |
-| bias_startup | at most 1000 ns | 145.64 | 130.8 | 174.82 | extracted comparator |
-| sampled_error | at most 0.88 mV | 0.0972 | 0.0299 | 0.2836 | transistors, drawn cells extracted, array schematic |
-| sndr | at least 56 dB | 61.098 | 61.258 | 60.716 | model, parameters from block runs at the corner |
-| sfdr (stretch) | at least 68 dB | 81.113 | 82.993 | 79.741 | model, parameters from block runs at the corner |
+| convert_typical | at most 2 LSB | 0 |  |  | transistors, drawn cells extracted, array schematic |
+| dc_codes | at most 2 LSB | 0 | 0 | 0 | transistors, drawn cells extracted, array schematic |
+| offset_untrimmed | -30 to 30 mV | -2.8438 | -3.9062 | 4.0938 | transistors, drawn cells extracted, reduced array |
+| trim_step | 2 to 3 mV | 3.0312 | 2.2812 | 2.1562 | transistors, drawn cells extracted, reduced array |
+| offset_trimmed | -2 to 2 mV | -1.7308 | -1.75 | -1.3125 | transistors, drawn cells extracted, reduced array |
+| offset_trimmed_typical (stretch) | -1 to 1 mV | -1.7308 |  |  | transistors, drawn cells extracted, reduced array |
+| bias_startup | at most 1000 ns | 273.05 | 200.77 | 424.39 | extracted comparator |
+| sampled_error | at most 0.88 mV | 0.0853 | 0.0705 | 0.0892 | transistors, drawn cells extracted, array schematic |
+| sndr | at least 56 dB | 60.981 | 61.245 | 60.973 | model, parameters from block runs at the corner |
+| sfdr (stretch) | at least 68 dB | 81.382 | 83.63 | 81.5 | model, parameters from block runs at the corner |
 | dnl | at least 0.95 | 1 (mean of 40 samples) |  |  | model, array from a .ac of juris_dac under mismatch |
-| model_agreement | at most 1 LSB | 1 | 0 | 0 | model against the transistor codes of convert |
-| supply_current | at most 300 uA | 42.773 |  |  | transistors, drawn cells extracted, array schematic |
-| reference_current (stretch) | reported | 18.695 |  |  | transistors, drawn cells extracted, array schematic |
-| comparator_noise (stretch) | reported | 164.33 | 119.25 | 213.87 | extracted comparator, .noise estimate |
-| overlap_qv (stretch) | reported | 41.856 | 25.648 | 60.655 | transistors, phase and front end extracted, array schematic |
-| overlap_input_charge (stretch) | reported | -18.835 | -11.542 | -27.295 | transistors, phase and front end extracted, array schematic |
-| overlap_reference_charge (stretch) | reported | 18.835 | 11.542 | 27.295 | transistors, phase and front end extracted, array schematic |
-| area (stretch) | reported | 32273 |  |  | drawn cells and the estimated array |
+| model_agreement | at most 1 LSB | 0 | 0 | 0 | model against the transistor codes of convert |
+| supply_current | at most 300 uA | 44.948 |  |  | transistors, drawn cells extracted, array schematic |
+| reference_current (stretch) | reported | 18.707 |  |  | transistors, drawn cells extracted, array schematic |
+| comparator_noise (stretch) | reported | 141.01 | 110.83 | 167.95 | extracted comparator, .noise estimate |
+| overlap_qv (stretch) | reported | 40.901 | 25.488 | 59.237 | transistors, phase and front end extracted, array schematic |
+| overlap_input_charge (stretch) | reported | -18.405 | -11.47 | -26.657 | transistors, phase and front end extracted, array schematic |
+| overlap_reference_charge (stretch) | reported | 18.405 | 11.47 | 26.657 | transistors, phase and front end extracted, array schematic |
+| area (stretch) | reported | 34205 |  |  | drawn cells and the estimated array |
 | logic_bench | at most 0 | 0 |  |  | RTL and model in Icarus |
 | logic_reset | at most 0 | 0 |  |  | RTL and model in Icarus |
 | flow_violations | at most 0 | 0 |  |  | logic after the OpenROAD flow |
 | flow_setup_slack | at least 0 ns | 0.917 |  |  | logic after the OpenROAD flow |
 | flow_hold_slack | at least 0 ns | 0.1839 |  |  | logic after the OpenROAD flow |
-| float_margin | at least 30 ps | 278.7 | 48 | 212.9 | transistors, drawn cells extracted, array schematic |
-| trim_step_each_code | at least 2 mV | 2.45 | 2.15 | 2.3 | extracted comparator |
-| trim_step_each_code_max | at most 3 mV | 3.025 | 3.125 | 2.775 | extracted comparator |
+| float_margin | at least 30 ps | 282 | 46 | 214 | transistors, drawn cells extracted, array schematic |
+| trim_step_each_code | at least 2 mV | 2.3 | 2.15 | 2 | extracted comparator |
+| trim_step_each_code_max | at most 3 mV | 2.875 | 2.875 | 2.625 | extracted comparator |
 | trim_monotonic | at least 1 | 1 | 1 | 1 | extracted comparator |
+| noise_budget | at most 350 uV |  |  | 167.95 | extracted comparator, .noise estimate |
+| trim_range | at least 28.3 mV | 37.125 |  |  | transistors, drawn cells extracted, reduced array |
+| comparator_memory | at most 0.2 mV | 0.1174 | 0.0724 | 0.1102 | transistors, drawn cells extracted, reduced array |
 | array_settling | at most 0.25 LSB | 6.1082e-05 | 2.6817e-05 | 0.0051569 | schematic array |
 | array_settling_p | at most 0.25 LSB | 8.3682e-05 | 5.7829e-05 | 0.0051687 | schematic array |
 | oxide_peak_phase | at most 100 mV | 17.86 | 25.32 | 12.6 | extracted phase drivers |
@@ -135,8 +138,8 @@ Every row of the specification and of the project is listed below at each corner
 | oxide_peak_dac_settle | at most 100 mV | 69.04 | 82.04 | 89.37 | schematic array |
 | oxide_time_dac_settle | at most 2 ns | 1.2105 | 1.9252 | 1.0273 | schematic array |
 | oxide_settled_dac_settle | at least 1 | 1 | 1 | 1 | schematic array |
-| oxide_peak_comparator | at most 100 mV | 47.39 | 81.97 | 44.24 | extracted comparator |
-| oxide_time_comparator | at most 2 ns | 1.1955 | 4.6585 | 0.8405 | extracted comparator |
+| oxide_peak_comparator | at most 100 mV | 83.59 | 71.87 | 88.57 | extracted comparator |
+| oxide_time_comparator | at most 2 ns | 0.9112 | 1.5263 | 0.6315 | extracted comparator |
 | oxide_settled_comparator | at least 1 | 1 | 1 | 1 | extracted comparator |
 
 <!-- End of the written rows. -->
