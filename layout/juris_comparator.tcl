@@ -434,6 +434,7 @@ set bits {mixed 4 3 4 4 2 4 3 4 1 4 3 4 2 3 4}
 set unitspace [expr {$unitsize + 1.47}]
 set ptop [expr {$unitspace + $unitsize + 0.16}]
 set nbus [expr {$ptop + 1.7}]
+set ntop [expr {$nbus + 1.7}]
 proc columnx {i} { expr {($i - 15.5) * $::column} }
 
 set gatechan ch1
@@ -476,7 +477,7 @@ for {set i 0} {$i < 32} {incr i} {
     if {$side eq "p"} {
         rect metal6 [expr {$x - 0.82}] -3.7 [expr {$x + 0.82}] $ptop
     } else {
-        rect metal6 [expr {$x - 0.82}] -0.36 [expr {$x + 0.82}] [expr {$nbus + 1.7}]
+        rect metal6 [expr {$x - 0.82}] -0.36 [expr {$x + 0.82}] $ntop
     }
 }
 
@@ -507,8 +508,8 @@ foreach {name x} {xfixp -58.5 xfixn 58.5} {
 }
 rect metal6 -59.5 -3.7 -57.5 2.5
 rect metal6 -59.5 -3.7 48.67 -2.05
-rect metal6 57.5 0.5 59.5 [expr {$nbus + 1.7}]
-rect metal6 -48.99 $nbus 59.5 [expr {$nbus + 1.7}]
+rect metal6 57.5 0.5 59.5 $ntop
+rect metal6 -48.99 $nbus 59.5 $ntop
 
 # CLOCK, TRIM AND BIAS LOGIC
 set n sg13_lv_nmos
