@@ -33,9 +33,11 @@ def majority(decide, trim_code, dac_code, votes):
 def trim(decide, slope, search_votes=7, final_votes=31):
     """Trim code for a comparator whose inputs are shorted.
 
+    The offset is the differential input at which the decision at mid-scale flips.
     decide(trim_code, dac_code, count) returns count decisions, each True when the
-    comparator sees the top plates of P above N. slope is +1 when raising the trim
-    code makes True more likely, -1 when it makes it less likely.
+    comparator sees the top plates of P above N, which is when the input lies below
+    the level of dac_code. slope is +1 when raising the trim code raises the offset,
+    -1 when it lowers it, as on the macro.
     """
     if slope not in (1, -1):
         raise ValueError(f"slope is +1 or -1, not {slope!r}")
@@ -47,8 +49,9 @@ def trim(decide, slope, search_votes=7, final_votes=31):
     total = 0
 
     # BINARY SEARCH ON THE SIGN AT MID-SCALE
-    # Ends on the highest code whose offset is not above zero, so the residue
-    # lies between one step below zero and zero.
+    # Ends on the highest rising code whose offset is not above zero, the lowest
+    # TRIM code on the macro at which shorted inputs convert at or above mid-scale.
+    # The residue lies between one step below zero and zero.
     rising = 0
     for bit in reversed(range(TRIM_BITS)):
         trial = rising | (1 << bit)
@@ -59,7 +62,8 @@ def trim(decide, slope, search_votes=7, final_votes=31):
 
     # CLOSING DECISION ONE LSB ABOVE MID-SCALE
     # Code 513 moves only the unit capacitor, so no carry error enters. A residue
-    # more than one LSB below zero is moved up by one code.
+    # more than one LSB below zero, where shorted inputs convert at 513 or more,
+    # takes the next rising code, one TRIM code lower on the macro.
     above, asked = majority(decide, to_trim(rising), MID_SCALE + 1, final_votes)
     total += asked
     if not above and rising < TRIM_CODES - 1:

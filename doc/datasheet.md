@@ -42,11 +42,13 @@ VALID     ___________________________________________________|‾‾|___
 
 ## Offset trim
 
-The trim code is found once in production with the inputs shorted. A binary search from the top bit keeps each bit by the majority of five MSB decisions at mid-scale and ends on the highest code whose offset is not above zero. One closing majority of 31 decisions at code 513 then moves the trim up one code when the residue is more than one LSB below zero. The procedure is juris/trim.py.
+The TRIM code is found once in production with the inputs shorted. Offsets and residues in this section are the differential input at which the decision at mid-scale flips, so a positive offset makes shorted inputs convert below 512. A higher TRIM code lowers the offset.
 
-On the model, with 0.35 mV rms of comparator noise and an array whose every unit is drawn with the kit's cap_cmim mismatch, the procedure leaves every residue of the cases in tests/cases/model_trim_offsets.txt within ±1.6 mV (`build/venv/bin/python -m juris.modeltrim`, also run by tests/test_model_trim.py). The residue is the input at which the decision at mid-scale flips, so it holds the array's mismatch as well.
+A binary search from the top bit ends on the lowest TRIM code at which a majority of five conversions of the shorted inputs gives CODE[9] = 1. One closing majority of 31 conversions then lowers a TRIM code above 0 by one when CODE is 513 or more, which is when the residue is more than one LSB below zero. The procedure is juris/trim.py.
 
-| Case | Offset at code 16 | Step | Trim code | Residue |
+On the model, with 0.35 mV rms of comparator noise and an array whose every unit is drawn with the kit's cap_cmim mismatch, the procedure leaves every residue of the cases in tests/cases/model_trim_offsets.txt within ±1.6 mV (`build/venv/bin/python -m juris.modeltrim`, also run by tests/test_model_trim.py). The residue holds the array's mismatch at mid-scale as well as the comparator's offset.
+
+| Case | Trip point at TRIM 16 | Step | TRIM | Residue |
 |---|---|---|---|---|
 | neg_large | -29.00 mV | 2.50 mV | 5 | -1.578 mV |
 | neg_mid | -14.70 mV | 2.30 mV | 10 | -0.900 mV |
